@@ -1,0 +1,299 @@
+import math
+from typing import NamedTuple
+
+import numpy as np
+
+
+class Crossing(NamedTuple):
+    value: float
+    flag: str
+
+
+def _series(time, signal):
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal)
+    if time.ndim != 1 or time.shape != signal.shape:
+        raise ValueError("time and signal must be 1-D arrays of one length")
+    if time.size < 2:
+        raise ValueError("a waveform needs at least two samples")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(signal)):
+        raise ValueError("waveform holds nan or inf")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must rise strictly")
+    return time, signal
+
+
+def _slice(time, signal, start, stop):
+    """Samples from start to stop, with the two ends interpolated onto the record."""
+    # a window end computed from a period count may miss the record by rounding
+    slack = 1e-9 * (stop - start)
+    if time[0] - slack <= start < time[0]:
+        start = time[0]
+    if time[-1] < stop <= time[-1] + slack:
+        stop = time[-1]
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise ValueError(f"window {start:g} to {stop:g} is not inside the record {time[0]:g} to {time[-1]:g}")
+    inside = (time > start) & (time < stop)
+    ends = np.interp([start, stop], time, signal.real)
+    if np.iscomplexobj(signal):
+        ends = ends + 1j * np.interp([start, stop], time, signal.imag)
+    return (np.concatenate(([start], time[inside], [stop])),
+            np.concatenate((ends[:1], signal[inside], ends[1:])))
+
+
+def _trapezoid(signal, time):
+    return np.sum((signal[1:] + signal[:-1]) * np.diff(time)) / 2
+
+
+def whole_periods(start, stop, frequency):
+    """End of the last whole period of frequency that fits between start and stop."""
+    if frequency <= 0:
+        raise ValueError("frequency must be positive")
+    count = math.floor((stop - start) * frequency * (1 + 1e-9))
+    if count < 1:
+        raise ValueError(f"no whole period of {frequency:g} Hz between {start:g} and {stop:g}")
+    return start + count / frequency
+
+
+def period_mean(time, signal, start, stop, frequency):
+    """Mean over the whole periods of frequency from start, trapezoid rule on the samples."""
+    time, signal = _series(time, signal)
+    end = whole_periods(start, stop, frequency)
+    window_time, window_signal = _slice(time, signal, start, end)
+    return _trapezoid(window_signal, window_time) / (end - start)
+
+
+def fourier(time, signal, frequency, start, stop, harmonic=1):
+    """Phasor X of a harmonic over whole periods, so that the signal holds Re(X exp(j w t)).
+
+    Each step between samples is taken as a straight line and integrated exactly
+    against the exponential, which keeps coarse or uneven transient steps accurate."""
+    time, signal = _series(time, signal)
+    end = whole_periods(start, stop, frequency)
+    window_time, window_signal = _slice(time, signal, start, end)
+    if harmonic == 0:
+        return complex(_trapezoid(window_signal, window_time) / (end - start))
+
+    omega = 2 * math.pi * frequency * harmonic
+    left, right = window_time[:-1], window_time[1:]
+    slope = np.diff(window_signal) / np.diff(window_time)
+    offset = window_signal[:-1] - slope * left
+
+    def antiderivative(t):
+        return np.exp(-1j * omega * t) * ((offset + slope * t) / (-1j * omega) + slope / omega**2)
+
+    integral = np.sum(antiderivative(right) - antiderivative(left))
+    return complex(2 * integral / (end - start))
+
+
+def thd_percent(time, signal, frequency, start, stop, harmonics=10):
+    """Total harmonic distortion from harmonics 2 to harmonics, in percent of the fundamental."""
+    if harmonics < 2:
+        raise ValueError("at least the second harmonic is needed")
+    fundamental = abs(fourier(time, signal, frequency, start, stop))
+    if fundamental == 0:
+        raise ValueError("no fundamental")
+    power = sum(abs(fourier(time, signal, frequency, start, stop, k)) ** 2 for k in range(2, harmonics + 1))
+    return 100 * math.sqrt(power) / fundamental
+
+
+def level_at_thd(levels, thds, limit=1.0):
+    """Input level at which THD reaches limit, log-log between the two points that straddle it.
+
+    Returns the level and a flag: "interpolated"; "upper_bound" when even the lowest
+    level is over the limit (the answer is at most the lowest level); "lower_bound"
+    when the highest level is still under it (the answer is at least that level)."""
+    levels = np.asarray(levels, dtype=float)
+    thds = np.asarray(thds, dtype=float)
+    if levels.ndim != 1 or levels.shape != thds.shape or levels.size == 0:
+        raise ValueError("levels and THD values must be two lists of one length")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(thds))):
+        raise ValueError("levels or THD values hold nan")
+    if np.any(levels <= 0) or np.any(thds <= 0) or limit <= 0:
+        raise ValueError("log-log interpolation needs positive levels and THD")
+    order = np.argsort(levels)
+    levels, thds = levels[order], thds[order]
+    if np.any(np.diff(levels) == 0):
+        raise ValueError("a level appears twice")
+
+    if thds[0] >= limit:
+        return Crossing(float(levels[0]), "upper_bound")
+    for index in range(len(levels) - 1):
+        if thds[index] < limit <= thds[index + 1]:
+            low, high = np.log(levels[index:index + 2]), np.log(thds[index:index + 2])
+            share = (math.log(limit) - high[0]) / (high[1] - high[0])
+            return Crossing(float(math.exp(low[0] + share * (low[1] - low[0]))), "interpolated")
+    return Crossing(float(levels[-1]), "lower_bound")
+
+
+def _crossing_frequency(frequency, magnitude, index, level):
+    """Log-log interpolation of the frequency where magnitude passes level between index and index+1."""
+    f = np.log(frequency[index:index + 2])
+    m = np.log(magnitude[index:index + 2])
+    share = (math.log(level) - m[0]) / (m[1] - m[0])
+    return float(math.exp(f[0] + share * (f[1] - f[0])))
+
+
+def _sweep(frequency, response):
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(response))
+    if frequency.ndim != 1 or frequency.shape != magnitude.shape or frequency.size < 2:
+        raise ValueError("frequency and response must be 1-D arrays of one length")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(magnitude))):
+        raise ValueError("sweep holds nan or inf")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise ValueError("frequency must be positive and rising")
+    if np.any(magnitude <= 0):
+        raise ValueError("response is zero somewhere")
+    return frequency, magnitude
+
+
+def midband_gain_db(frequency, response, at=None):
+    """Gain in dB at frequency at (log interpolation), or the peak of the sweep."""
+    frequency, magnitude = _sweep(frequency, response)
+    if at is None:
+        return float(20 * np.log10(magnitude.max()))
+    if not frequency[0] <= at <= frequency[-1]:
+        raise ValueError(f"{at:g} Hz lies outside the sweep")
+    return float(20 * np.interp(math.log(at), np.log(frequency), np.log10(magnitude)))
+
+
+def corners(frequency, response, at=None):
+    """High-pass and low-pass -3 dB frequencies around the midband gain.
+
+    The midband is the peak of the sweep, or the gain at frequency at. A corner
+    that the sweep does not reach raises, because a guess would pass for a figure."""
+    frequency, magnitude = _sweep(frequency, response)
+    reference = 10 ** (midband_gain_db(frequency, magnitude, at) / 20)
+    centre = int(np.argmax(magnitude)) if at is None else int(np.searchsorted(frequency, at))
+    centre = min(centre, len(frequency) - 1)
+    level = reference / math.sqrt(2)
+
+    low = None
+    for index in range(centre - 1, -1, -1):
+        if magnitude[index] < level <= magnitude[index + 1]:
+            low = _crossing_frequency(frequency, magnitude, index, level)
+            break
+    high = None
+    for index in range(centre, len(frequency) - 1):
+        if magnitude[index] >= level > magnitude[index + 1]:
+            high = _crossing_frequency(frequency, magnitude, index, level)
+            break
+    if low is None or high is None:
+        raise ValueError("the sweep does not reach both -3 dB corners")
+    return low, high
+
+
+def loop_gain_double_injection(v_in, v_out, i_in, i_out):
+    """Loop gain from a voltage-injection run and a current-injection run at one break point.
+
+    v_in and v_out are the voltages on the two sides of the series source in the
+    voltage run (v_in on the side that feeds the amplifier input), i_in and i_out the
+    currents in the current run (i_in flowing on into the amplifier input side,
+    i_out arriving from the amplifier output side). With T_v = -v_out/v_in and
+    T_i = -i_out/i_in the loop gain is (T_v T_i - 1)/(T_v + T_i + 2), which holds for
+    a loop with reverse transmission and finite impedances on both sides of the break
+    (Tian et al., "Striving for Small-Signal Stability")."""
+    v_in, v_out, i_in, i_out = (np.asarray(x, dtype=complex) for x in (v_in, v_out, i_in, i_out))
+    if not (v_in.shape == v_out.shape == i_in.shape == i_out.shape):
+        raise ValueError("the four injection responses must have one length")
+    if np.any(v_in == 0) or np.any(i_in == 0):
+        raise ValueError("an injection response is zero")
+    voltage_ratio = -v_out / v_in
+    current_ratio = -i_out / i_in
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def phase_margin(frequency, loop_gain):
+    """Phase margin in degrees and unity-gain frequency of a loop gain T (closed loop 1/(1+T)).
+
+    The first downward crossing of |T| = 1 is interpolated on log-log axes and the
+    unwrapped phase linearly in log frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    frequency, magnitude = _sweep(frequency, loop_gain)
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    for index in range(len(frequency) - 1):
+        if magnitude[index] >= 1 > magnitude[index + 1]:
+            unity = _crossing_frequency(frequency, magnitude, index, 1.0)
+            share = math.log(unity / frequency[index]) / math.log(frequency[index + 1] / frequency[index])
+            angle = phase[index] + share * (phase[index + 1] - phase[index])
+            return float(180 + angle), unity
+    raise ValueError("the loop gain does not cross unity within the sweep")
+
+
+def settling_time(time, waveforms, band, start, finals=None):
+    """Time from start until every waveform stays within band of its final value.
+
+    finals defaults to each waveform's last sample. A waveform that is still outside
+    the band at the end of the record raises."""
+    time = np.asarray(time, dtype=float)
+    if not waveforms:
+        raise ValueError("no waveform")
+    if band <= 0:
+        raise ValueError("band must be positive")
+    if finals is None:
+        finals = [np.asarray(waveform, dtype=float)[-1] for waveform in waveforms]
+    if len(finals) != len(waveforms):
+        raise ValueError("one final value per waveform")
+    if not time[0] <= start < time[-1]:
+        raise ValueError("start lies outside the record")
+
+    latest = start
+    for waveform, final in zip(waveforms, finals):
+        _, waveform = _series(time, np.asarray(waveform, dtype=float))
+        error = np.abs(waveform - final)
+        if error[-1] > band:
+            raise ValueError("a waveform has not settled by the end of the record")
+        outside = np.nonzero((error > band) & (time >= start))[0]
+        if outside.size == 0:
+            continue
+        last = outside[-1]
+        share = (error[last] - band) / (error[last] - error[last + 1])
+        latest = max(latest, time[last] + share * (time[last + 1] - time[last]))
+    return float(latest - start)
+
+
+def step_height(time, signal, edge, delay, before):
+    """Signal at delay after edge, less the baseline at before ahead of the edge."""
+    time, signal = _series(time, signal)
+    if delay <= 0 or before <= 0:
+        raise ValueError("delay and before must be positive")
+    if edge - before < time[0] or edge + delay > time[-1]:
+        raise ValueError("the step reading lies outside the record")
+    baseline, reading = np.interp([edge - before, edge + delay], time, signal)
+    return float(reading - baseline)
+
+
+def edge_time(time, signal, threshold, after=None, rising=True):
+    """First crossing of threshold (after time after), linearly interpolated."""
+    time, signal = _series(time, signal)
+    above = signal >= threshold if rising else signal <= threshold
+    for index in range(len(time) - 1):
+        if after is not None and time[index + 1] <= after:
+            continue
+        if not above[index] and above[index + 1]:
+            share = (threshold - signal[index]) / (signal[index + 1] - signal[index])
+            return float(time[index] + share * (time[index + 1] - time[index]))
+    raise ValueError("no edge through the threshold")
+
+
+def worst(values, highest=True):
+    """Name and value of the largest (or smallest) of named figures."""
+    if not values:
+        raise ValueError("no values")
+    for name, value in values.items():
+        if value is None or not math.isfinite(value):
+            raise ValueError(f"{name} has no finite value")
+    pick = max if highest else min
+    name = pick(values, key=values.get)
+    return name, values[name]
+
+
+def peak_deviation(time, signal, start, stop, reference):
+    """Largest |signal - reference| between start and stop, sample ends interpolated."""
+    time, signal = _series(time, signal)
+    if not math.isfinite(reference):
+        raise ValueError("reference must be finite")
+    _, window = _slice(time, signal, start, stop)
+    return float(np.max(np.abs(window - reference)))
