@@ -2,9 +2,9 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_TCL = set top_is_subckt 1; set undo_type memory
 CELLS = $(basename $(notdir $(wildcard xschem/*.sch)))
 
-.PHONY: all netlists clean
+.PHONY: all netlists rtl clean
 
-all: netlists
+all: netlists rtl
 
 netlists: $(CELLS:%=build/xschem/%.spice)
 
@@ -13,6 +13,13 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl '$(XSCHEM_TCL)' -o build/xschem $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { cat build/xschem/$*.log; echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+# d_cosim loads the compiled design through Icarus, with the wrapper as its top
+rtl: build/rtl/ishex_seq.vvp
+
+build/rtl/ishex_seq.vvp: rtl/ishex_seq_cosim.sv rtl/ishex_seq.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -s ishex_seq_cosim -o $@ $^
 
 clean:
 	rm -rf build
