@@ -1,0 +1,28 @@
+ishex cmrr: differential against common-mode gain at 50 Hz
+.include benches/fixture.spice
+
+* normal operation
+vel el 0 {vdd}
+vsh sh 0 0
+vfs fs 0 0
+vtp tp 0 0
+
+vcm elc 0 {vdd/2}
+vsp elp elc dc 0 ac 0.5
+vsn eln elc dc 0 ac -0.5
+
+.control
+op
+ac lin 1 50 50
+let adm = mag(v(outp, outn))
+let adm_db = db(adm)
+set adm_db = "$&adm_db"
+alter vsn acmag = 0.5
+ac lin 1 50 50
+let acm = mag(v(outp, outn))
+let acm_db = db(acm)
+let cmrr_db = $adm_db - acm_db
+print acm_db
+echo "cmrr_db = $&cmrr_db"
+.endc
+.end

@@ -1,0 +1,24 @@
+* channel under test with its bench sources and ADC loads
+.include spice/ishex_cin.spice
+.include spice/ishex_core.spice
+.include spice/ishex_channel.spice
+xdut vdd 0 inp inn vref_e iref vtest outp outn el sh fs tp ishex_channel
+vdd vdd 0 {vdd}
+
+* reference current with the source's own 10 Mohm
+iiref vdd iref 1u
+riref vdd iref 10meg
+
+* body reference and tester level through 1 kohm each
+vrefs refs 0 {vdd/2}
+rref refs vref_e 1k
+vtests tests 0 0.1
+rtest tests vtest 1k
+
+* electrodes through 50 ohm each
+rinp elp inp 50
+rinn eln inn 50
+
+* adc sampling capacitors, 2 pF each
+xclp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
+xcln outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62

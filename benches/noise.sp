@@ -1,0 +1,28 @@
+ishex noise: input-referred noise from 0.5 Hz to 5 kHz
+.include benches/fixture.spice
+
+* normal operation
+vel el 0 {vdd}
+vsh sh 0 0
+vfs fs 0 0
+vtp tp 0 0
+
+* the signal source sits in the positive electrode, the negative one on vref
+vcm elc 0 {vdd/2}
+vsig elp elc dc 0 ac 1
+vsn eln elc 0
+
+.control
+op
+let xcm_mv = ((v(xdut.xp) + v(xdut.xn))/2 - v(xdut.vcm))*1000
+echo "xcm_mv = $&xcm_mv"
+
+* the summary at 10 points a decade keeps each device's share in the log
+noise v(outp, outn) vsig dec 10 0.5 5k 10
+setplot noise2
+let vn_uvrms = inoise_total*1e6
+let on_uvrms = onoise_total*1e6
+echo "vn_uvrms = $&vn_uvrms"
+echo "onoise_uvrms = $&on_uvrms"
+.endc
+.end

@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan of the channel was reviewed before design work by reading and hand calculation, and a
+second reading of the plan and the specification added four cases (R2-1 to R2-4). Each row gives
+the failing case, its severity, the fix, and the run that covers it. A run marked "not run yet"
+belongs to a part that is not built; signoff/pending lists it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - DR-1
+     - A pseudo-resistor with a fixed gate voltage spreads by two decades from ss_cold to ff_hot,
+       which breaks noise, CMRR and the high-pass corner at ff_hot.
+     - blocks noise, cmrr
+     - The gates take their bias from a diode-connected replica of the same finger fed by a
+       scaled copy of iref, so Rps follows a current and lies within 1e12 to 2e13 ohm.
+     - ac (f_hp_hz) and rfi (rps_ohm) at every corner; noise and cmrr (30 samples) at every corner.
+   * - DR-2
+     - ngspice's default gmin (1e-12 S) exceeds the pseudo-resistor conductance and sets the OTA
+       input node instead of Rps.
+     - blocks every ss_cold row
+     - gmin = 1e-16 in the configuration; every bench that starts from an operating point prints
+       xcm_mv.
+     - Project row input_cm (ac.xcm_mv within 20 mV) at every corner. The run at ten times lower
+       gmin is not run yet.
+   * - DR-3
+     - The state pin read normal while S_fs still shorted Cf, so a step applied on the pin's edge
+       never reached the output.
+     - blocks func_tt, func
+     - The pin reads 3 from the cycle on which S_fs opens.
+     - channel bench (the electrode step is applied on the pin's edge); the sequencer's
+       self-checking bench is not built yet.
+   * - DR-4
+     - A decode glitch on S_fs between the two test steps discharges Cf on silicon while every
+       bench passes.
+     - blocks test_gain on silicon
+     - Every switch control and both state bits come straight from their own flip-flops.
+     - RTL structure in rtl/ishex_seq.sv; the check of the synthesised netlist and the seq bench on
+       it are not run yet.
+   * - DR-5
+     - With VCM at 0.45 V the sink and its cascode lose saturation at the negative output peak at
+       70 C.
+     - blocks input_range at ff_hot
+     - VCM = 0.50 V.
+     - thd at every corner; the crossing ff/70 C/1.62 V and the dc run at the output extremes are
+       not run yet.
+   * - DR-6
+     - Undegenerated CMFB pairs saturate at the +-0.25 V output swing, so a CMFB tail mismatch moves
+       the output common mode by tens of millivolts.
+     - blocks input_range at ss_cold
+     - Degenerated pfet_01v8_lvt pairs with wells on their own sources, linear over +-0.3 V.
+     - Project row output_cm_peak (thd.cm_peak_mv within 20 mV) at every corner; the 30-sample thd
+       run at ss_cold is not run yet.
+   * - DR-7
+     - The electrode switch rectifies the carrier ahead of the gain.
+     - blocks rfi_shift
+     - S_el drops less than 10 % of the carrier at 100 MHz.
+     - rfi prints switch_mv at every corner; the run with the electrode at vref_e +- 0.3 V is not
+       run yet.
+   * - DR-8
+     - In weak inversion the pair has too little C_gs to hold the tail node, so the carrier shifts
+       the baseline by several millivolts.
+     - blocks rfi_shift
+     - Input pair at an inversion coefficient of 1 to 3 with L of 2 to 3 um; the n-well of the pair
+       is drawn as a junction estimate on the tail.
+     - rfi at every corner with the predictor's IC, C_gs, C_T and Y beside the simulated shift;
+       noise at every corner.
+   * - DR-9
+     - The flicker noise of the folding sinks was not budgeted.
+     - blocks noise
+     - nfet_01v8_lvt sinks with at least twice the pair's gate area.
+     - noise at every corner, with each device's share in its log.
+   * - DR-10
+     - The gain budget held only the loop gain.
+     - degrades margin
+     - Every term budgeted: open-loop gain of 80 dB, follower gain 0.995, under 2 fF across Cf.
+     - ac at every corner; stab prints a0_db.
+   * - DR-11
+     - Rps rectifies the carrier over Rps Cf, far longer than the rfi transient.
+     - degrades margin
+     - Each device's well sits on its outer terminal; the rfi bench runs Rps alone at the carrier
+       amplitude found at the input node and adds the result as rps_mv.
+     - rfi (rps_mv) at every corner.
+   * - DR-12
+     - Plan figures recomputed (Rps noise, beta, C_T thresholds, CI time).
+     - none
+     - Corrected in the plan.
+     - none needed

@@ -1,0 +1,37 @@
+* ishex channel: both sides with their capacitors, switches, pseudo-resistors and followers
+.subckt ishex_channel vdd vss inp inn vref_e iref vtest outp outn el sh fs tp
+xbias vdd vss iref vcm vgrps vbp vbpc vbn vbnc ishex_bias
+xcore vdd vss xp xn op on vcm vbp vbpc vbn vbnc ishex_core
+
+* positive side
+xswp vdd vss inp ep vref_e xp op tpl vtest el sh fs tp ishex_insw
+xcinp xp ep ishex_cin
+xcfp xp op sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcup xp tpl sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xrpsp xp op vgrps vss ishex_pseudores
+xsfp vdd vss op outp vbp ishex_sf
+
+* negative side, whose test plate stays on vss
+xswn vdd vss inn en vref_e xn on tnl vtest el sh fs vss ishex_insw
+xcinn xn en ishex_cin
+xcfn xn on sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcun xn tnl sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xrpsn xn on vgrps vss ishex_pseudores
+xsfn vdd vss on outn vbp ishex_sf
+
+* wire load estimates
+cwxp xp vss 5f
+cwxn xn vss 5f
+cwop op vss 5f
+cwon on vss 5f
+cwep ep vss 5f
+cwen en vss 5f
+cwtp tpl vss 5f
+cwtn tnl vss 5f
+cwvcm vcm vss 5f
+cwvg vgrps vss 5f
+cwbp vbp vss 5f
+cwbpc vbpc vss 5f
+cwbn vbn vss 5f
+cwbnc vbnc vss 5f
+.ends ishex_channel
