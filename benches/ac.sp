@@ -1,4 +1,5 @@
 ishex ac: midband gain, corners and input common mode
+.include spice/ishex_core.spice
 .include benches/fixture.spice
 
 * normal operation

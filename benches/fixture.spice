@@ -1,6 +1,5 @@
 * channel under test with its bench sources and ADC loads
 .include spice/ishex_cin.spice
-.include spice/ishex_core.spice
 .include spice/ishex_channel.spice
 xdut vdd 0 inp inn vref_e iref vtest outp outn el sh fs tp ishex_channel
 vdd vdd 0 {vdd}
@@ -22,3 +21,7 @@ rinn eln inn 50
 * adc sampling capacitors, 2 pF each
 xclp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
 xcln outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
+
+* starting guesses only: the picoampere replica loop and the pseudo-resistor nodes can leave the
+* operating point search without a solution at ss_cold
+.nodeset v(xdut.vcm)=0.53 v(xdut.xp)=0.53 v(xdut.xn)=0.53 v(xdut.op)=0.53 v(xdut.on)=0.53

@@ -1,4 +1,5 @@
 ishex noise: input-referred noise from 0.5 Hz to 5 kHz
+.include spice/ishex_core.spice
 .include benches/fixture.spice
 
 * normal operation
@@ -20,6 +21,7 @@ echo "xcm_mv = $&xcm_mv"
 * the summary at 10 points a decade keeps each device's share in the log
 noise v(outp, outn) vsig dec 10 0.5 5k 10
 setplot noise2
+print all > noise_share.txt
 let vn_uvrms = inoise_total*1e6
 let on_uvrms = onoise_total*1e6
 echo "vn_uvrms = $&vn_uvrms"

@@ -5,28 +5,31 @@ riref vdd iref 10meg
 xbias vdd 0 iref vcm vgrps vbp vbpc vbn vbnc ishex_bias
 ecopy vcmq 0 vcm 0 1
 
-* the swing copy: input side on VCM, output side 0.50 +- 0.25 V at 1 kHz
-xswing a1 b1 vgrps 0 ishex_pseudores
-va1 a1 vcmq 0
-vb1 b1 vcmq dc 0 sin(0 0.25 1k)
+* output side 0.50 +- 0.25 V at 1 kHz; the input side of each copy sits at its own offset from VCM
+vb b vcmq dc 0 sin(0 0.25 1k)
+xr1 a1 b vgrps 0 ishex_pseudores
+va1 a1 vcmq -0.1
+xr2 a2 b vgrps 0 ishex_pseudores
+va2 a2 vcmq -0.03
+xr3 a3 b vgrps 0 ishex_pseudores
+va3 a3 vcmq 0
+xr4 a4 b vgrps 0 ishex_pseudores
+va4 a4 vcmq 0.03
+xr5 a5 b vgrps 0 ishex_pseudores
+va5 a5 vcmq 0.1
+xr6 a6 b vgrps 0 ishex_pseudores
+va6 a6 vcmq 0.2
+xr7 a7 b vgrps 0 ishex_pseudores
+va7 a7 vcmq 0.4
 
-* the resistance copy: 10 mV dc across it
-xdc a2 b2 vgrps 0 ishex_pseudores
-va2 a2 vcmq 0.01
-vb2 b2 vcmq 0
-
+* the inner nodes settle over about a second: the last 200 ms are read, and 200 ms before them for the drift
 .control
-op
-let rps_ohm = 0.01/(-i(va2))
-echo "rps_ohm = $&rps_ohm"
-
-* the inner nodes settle over about a second, so the last 200 ms are read and compared with earlier ones
 tran 20u 2 0 20u
-meas tran imean avg i(va1) from=1.8 to=2
-meas tran iearly avg i(va1) from=1.4 to=1.6
-let null_mv = imean*rps_ohm*1000
-let early_mv = iearly*rps_ohm*1000
-echo "rps_null_mv = $&null_mv"
-echo "rps_null_early_mv = $&early_mv"
+foreach copy 1 2 3 4 5 6 7
+  meas tran late avg i(va$copy) from=1.8 to=2
+  meas tran early avg i(va$copy) from=1.4 to=1.6
+  echo "imean_$copy = $&late"
+  echo "iearly_$copy = $&early"
+end
 .endc
 .end

@@ -231,3 +231,66 @@ def test_peak_deviation_rejects_bad_input():
         measure.peak_deviation(time, np.ones(11), 0, 2e-3, 0.5)
     with pytest.raises(ValueError):
         measure.peak_deviation(time, np.ones(11), 0, 1e-3, float("nan"))
+
+
+def test_rfi_shift_adds_magnitudes():
+    assert measure.rfi_shift(-3.0, 0.0) == pytest.approx(3.0)
+    assert measure.rfi_shift(2.2, -0.3) == pytest.approx(2.5)
+    assert measure.rfi_shift(-0.3, 2.2) == pytest.approx(2.5)
+
+
+def test_rfi_shift_rejects_missing_parts():
+    with pytest.raises(ValueError):
+        measure.rfi_shift(float("nan"), 0.1)
+    with pytest.raises(ValueError):
+        measure.rfi_shift(0.1, None)
+
+
+def test_noise_shares_keep_whole_devices_largest_first():
+    totals = {
+        "inoise_total": 5.0,
+        "inoise_total.m.xa.m1": 3.0,
+        "inoise_total.m.xa.m1.id": 2.0,
+        "inoise_total.m.xa.m1.1overf": 2.2,
+        "inoise_total.m.xb.m2": 4.0,
+        "inoise_total.m.xb.m2.id": 4.0,
+    }
+    shares = measure.noise_shares(totals)
+    assert [device for device, _, _ in shares] == ["m.xb.m2", "m.xa.m1"]
+    assert shares[0][2] == pytest.approx(0.64)
+    assert shares[1][2] == pytest.approx(0.36)
+    reordered = dict(reversed(list(totals.items())))
+    assert measure.noise_shares(reordered) == shares
+
+
+def test_noise_shares_reject_missing_or_bad_totals():
+    with pytest.raises(ValueError):
+        measure.noise_shares({"inoise_total.m.x1": 1.0})
+    with pytest.raises(ValueError):
+        measure.noise_shares({"inoise_total": 0.0, "inoise_total.m.x1": 1.0})
+    with pytest.raises(ValueError):
+        measure.noise_shares({"inoise_total": 1.0})
+
+
+def test_zero_crossing_interpolates_in_either_direction():
+    rising = [(-0.1, -2.0), (0.0, -1.0), (0.1, 3.0)]
+    assert measure.zero_crossing(rising).value == pytest.approx(0.025)
+    falling = [(x, -y) for x, y in rising]
+    assert measure.zero_crossing(list(reversed(falling))).value == pytest.approx(0.025)
+    assert measure.zero_crossing(rising).flag == "interpolated"
+
+
+def test_zero_crossing_outside_the_points_is_flagged():
+    assert measure.zero_crossing([(0.0, 1.0), (0.1, 2.0)]) == (0.0, "below")
+    assert measure.zero_crossing([(0.0, -2.0), (0.1, -1.0)]) == (0.1, "above")
+
+
+def test_zero_crossing_rejects_bad_input():
+    with pytest.raises(ValueError):
+        measure.zero_crossing([(0.0, 1.0)])
+    with pytest.raises(ValueError):
+        measure.zero_crossing([(0.0, 1.0), (0.0, -1.0)])
+    with pytest.raises(ValueError):
+        measure.zero_crossing([(0.0, 1.0), (0.1, -1.0), (0.2, 1.0)])
+    with pytest.raises(ValueError):
+        measure.zero_crossing([(0.0, float("nan")), (0.1, -1.0)])

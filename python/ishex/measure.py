@@ -297,3 +297,75 @@ def peak_deviation(time, signal, start, stop, reference):
         raise ValueError("reference must be finite")
     _, window = _slice(time, signal, start, stop)
     return float(np.max(np.abs(window - reference)))
+
+
+def rfi_shift(channel_mv, rps_mv):
+    """Input-referred carrier shift: the channel's own shift and the pseudo-resistor's, as magnitudes.
+
+    The pseudo-resistor's part builds up far more slowly than the channel run, so the
+    two cannot be summed with their signs: a negative part would hide a positive one."""
+    for value in (channel_mv, rps_mv):
+        if value is None or not math.isfinite(value):
+            raise ValueError("a shift is missing or not finite")
+    return abs(channel_mv) + abs(rps_mv)
+
+
+def noise_shares(totals, total_name="inoise_total"):
+    """Each device's share of an integrated noise power, largest first.
+
+    totals maps ngspice's integrated noise vectors (total_name, total_name.DEVICE and
+    total_name.DEVICE.SOURCE) to rms values; only whole devices are returned, as
+    (device, rms, share of the total power)."""
+    if total_name not in totals:
+        raise ValueError(f"no {total_name} among the noise vectors")
+    total = totals[total_name]
+    if not math.isfinite(total) or total <= 0:
+        raise ValueError("the total noise is not a positive number")
+    prefix = total_name + "."
+    devices = {}
+    names = set(totals)
+    for name, value in totals.items():
+        if not name.startswith(prefix):
+            continue
+        device = name[len(prefix):]
+        # a device's own sources (.id, .1overf, .rg ...) sit one level below it
+        parent = prefix + device.rsplit(".", 1)[0]
+        if "." in device and parent in names:
+            continue
+        devices[device] = value
+    if not devices:
+        raise ValueError("no per-device noise vectors")
+    shares = [(device, value, (value / total) ** 2) for device, value in devices.items()]
+    return sorted(shares, key=lambda item: item[1], reverse=True)
+
+
+def zero_crossing(points):
+    """Where a function given at (x, y) points crosses zero, linear between the two straddling points.
+
+    Returns a Crossing whose flag is "interpolated", or "below" / "above" when every y
+    has one sign and the zero lies beyond the first or the last x (the value is then
+    that end point). Two or more sign changes raise."""
+    if len(points) < 2:
+        raise ValueError("at least two points are needed")
+    points = sorted((float(x), float(y)) for x, y in points)
+    xs = [x for x, _ in points]
+    ys = [y for _, y in points]
+    if not all(math.isfinite(v) for v in xs + ys):
+        raise ValueError("a point is not finite")
+    if len(set(xs)) != len(xs):
+        raise ValueError("an x value appears twice")
+    changes = [index for index in range(len(ys) - 1) if ys[index] == 0 or ys[index] * ys[index + 1] < 0]
+    if ys[-1] == 0:
+        changes.append(len(ys) - 1)
+    if len(changes) > 1:
+        raise ValueError("the function crosses zero more than once")
+    if changes:
+        index = changes[0]
+        if ys[index] == 0:
+            return Crossing(xs[index], "interpolated")
+        share = ys[index] / (ys[index] - ys[index + 1])
+        return Crossing(xs[index] + share * (xs[index + 1] - xs[index]), "interpolated")
+    # one sign throughout: the zero lies past the end where |y| is smaller
+    if abs(ys[0]) < abs(ys[-1]):
+        return Crossing(xs[0], "below")
+    return Crossing(xs[-1], "above")
