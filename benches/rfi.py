@@ -7,7 +7,7 @@ from pathlib import Path
 from ishex import measure, rfi, spice
 
 CARRIER_HZ = 100e6
-WINDOW = (160e-6, 161e-6)
+WINDOW = (160.05e-6, 160.95e-6)
 GATES = ("xdut.xp", "xdut.xn")
 
 

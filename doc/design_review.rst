@@ -35,15 +35,15 @@ belongs to a part that is not built; signoff/pending lists it.
        never reached the output.
      - blocks func_tt, func
      - The pin reads 3 from the cycle on which S_fs opens.
-     - channel bench (the electrode step is applied on the pin's edge); the sequencer's
-       self-checking bench is not built yet.
+     - channel bench (the electrode step follows the pin's edge); seq bench (S_fs open whenever
+       the state is 3), with the planted fault tests/faults/state_early.patch.
    * - DR-4
      - A decode glitch on S_fs between the two test steps discharges Cf on silicon while every
        bench passes.
      - blocks test_gain on silicon
      - Every switch control and both state bits come straight from their own flip-flops.
-     - RTL structure in rtl/ishex_seq.sv; the check of the synthesised netlist and the seq bench on
-       it are not run yet.
+     - seq bench on the RTL; the check of the synthesised netlist that each control port is driven
+       by a flip-flop, and the seq bench on that netlist, are not run yet.
    * - DR-5
      - With VCM at 0.45 V the sink and its cascode lose saturation at the negative output peak at
        70 C.
@@ -93,3 +93,34 @@ belongs to a part that is not built; signoff/pending lists it.
      - none
      - Corrected in the plan.
      - none needed
+   * - R2-1
+     - A fixed gate bias lets the pseudo-resistor rectify the output swing and pump the OTA input
+       common mode. It held, for a reason the plan missed: at 1 kHz the node capacitances, not the
+       channels, divide the swing, so the output-side device takes about 90 % of it.
+     - blocks headroom over seconds
+     - The output-side device's gate rides on about 0.41 of the output through a MIM divider.
+     - Project row rps_pump (rps bench: the string alone at 0.50 +- 0.25 V, 1 kHz, zero mean current
+       within 20 mV of VCM) at every corner.
+   * - R2-2
+     - The carrier shift was a signed sum held to a maximum, so a negative shift, or a negative part
+       hiding a positive one, passed.
+     - blocks rfi_shift as a check
+     - shift_mv is the magnitude of the channel's own shift (pair and switch) plus the magnitude of
+       the pseudo-resistor's part.
+     - tests/test_measure.py (a known negative shift, parts of either sign); rfi at every corner. The
+       model's shift_max_mv, the largest such magnitude over frequency, is not built yet.
+   * - R2-3
+     - A model with only the input pair cannot show the electrode switch and pseudo-resistor
+       rectifying from 10 MHz to 1 GHz.
+     - blocks rfi_band
+     - The Verilog-A model is to carry S_el and the pseudo-resistor's rectification, with parameters
+       from block runs at the same corner.
+     - Not built yet; the rule stands in the model's pending entry.
+   * - R2-4
+     - A test request raised during the 16-cycle entry to normal operation was lost, and the tester
+       waited for code 1 forever.
+     - blocks test mode on a tester
+     - A rising test_en is latched in every state, and the test starts from the latched request as
+       soon as normal operation is reached.
+     - seq bench: a request at each of the 18 entry cycles, and during the shorted state, a step and
+       the entry after a test.

@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import numpy as np
@@ -95,6 +96,20 @@ def test_listing_elements():
     assert elements["c.xdut.c1"].nodes == ["xdut.t", "0"]
     assert elements["d.xdut.xd1.dsky130_fd_pr__diode_pw2nd_05v5"].nodes == ["0", "xdut.t"]
     assert elements["rsp"].value == pytest.approx(50)
+
+
+def test_listing_kit_resistor_names_its_model(tmp_path):
+    path = tmp_path / "listing.txt"
+    path.write_text(
+        "  4137 : r.xdut.xbias.xri.rhead xdut.vbn xdut.xbias.xri.rb xdut.xbias.xri:rhead_model "
+        "w=   4.8e-01     l=1 m=    1.0e+00   \n"
+        "  4299 : c.xdut.xbias.xri.xc0.c0 xdut.vbn 0 c=    7.6e-16     m=    5.0e-01   \n")
+    elements = {element.name: element for element in spice.read_listing(path)}
+    resistor = elements["r.xdut.xbias.xri.rhead"]
+    assert resistor.model == "xdut.xbias.xri:rhead_model"
+    assert resistor.nodes == ["xdut.vbn", "xdut.xbias.xri.rb"]
+    assert math.isnan(resistor.value)
+    assert elements["c.xdut.xbias.xri.xc0.c0"].value == pytest.approx(3.8e-16)
 
 
 def test_listing_rejects_garbage(tmp_path):

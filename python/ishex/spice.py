@@ -228,7 +228,11 @@ def _parse_element(text):
         if kind in element.params and not isinstance(element.params[kind], str):
             element.value = element.params[kind]
         elif positional:
-            element.value = parse_number(positional[0])
+            # a kit resistor or capacitor names its model where a plain one gives its value
+            try:
+                element.value = parse_number(positional[0])
+            except ValueError:
+                element.model = positional[0]
         element.value *= element.params.get("m", 1.0)
     return element
 
