@@ -48,7 +48,7 @@ belongs to a part that is not built; signoff/pending lists it.
      - With VCM at 0.45 V the sink and its cascode lose saturation at the negative output peak at
        70 C.
      - blocks input_range at ff_hot
-     - VCM = 0.50 V.
+     - VCM = 0.50 V. The bias block gives 0.53 to 0.56 V, which is listed as open.
      - thd at every corner; the crossing ff/70 C/1.62 V and the dc run at the output extremes are
        not run yet.
    * - DR-6
@@ -80,7 +80,8 @@ belongs to a part that is not built; signoff/pending lists it.
    * - DR-10
      - The gain budget held only the loop gain.
      - degrades margin
-     - Every term budgeted: open-loop gain of 80 dB, follower gain 0.995, under 2 fF across Cf.
+     - Every term budgeted: open-loop gain of 80 dB, follower gain 0.995, under 2 fF across Cf. The
+       OTA reaches 76.2 to 76.5 dB, which is listed as open.
      - ac at every corner; stab prints a0_db.
    * - DR-11
      - Rps rectifies the carrier over Rps Cf, far longer than the rfi transient.
