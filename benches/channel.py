@@ -31,15 +31,11 @@ def main() -> int:
     rise = measure.step_height(time, vd, positive, DELAY, BEFORE)
     fall = measure.step_height(time, vd, negative, DELAY, BEFORE)
     through = measure.step_height(time, vd, electrode, DELAY, BEFORE)
-    if rise * fall >= 0:
-        raise SystemExit("the two test steps do not move the output in opposite directions")
-
-    test_gain = (rise - fall) / 2 / STEP_V
-    electrode_gain = through / STEP_V
+    test_gain, electrode_gain, error = measure.test_mode_error(rise, fall, through, STEP_V)
     print(f"test_gain = {test_gain:.6g}")
     print(f"electrode_gain = {electrode_gain:.6g}")
     print(f"gain_db = {20 * math.log10(abs(electrode_gain)):.6g}")
-    print(f"test_gain_err_pct = {100 * abs(test_gain - electrode_gain) / abs(electrode_gain):.6g}")
+    print(f"test_gain_err_pct = {error:.6g}")
     return 0
 
 

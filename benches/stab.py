@@ -7,7 +7,7 @@ from pathlib import Path
 from ishex import measure, spice
 
 
-LOOPS = {"dm": 1, "dmfs": 2, "cm": 3}
+LOOPS = {"normal": 1, "fast_settle": 2, "common_mode": 3}
 
 
 def margin(run, loop):
@@ -15,17 +15,17 @@ def margin(run, loop):
     current = spice.read_wrdata(run / f"stab_{LOOPS[loop]}_i.txt")
     gain = measure.loop_gain_double_injection(voltage["vin"], voltage["vout"], current["iin"], current["iout"])
     degrees, unity = measure.phase_margin(voltage["frequency"], gain)
-    print(f"pm_{loop}_deg = {degrees:.6g}")
-    print(f"f_unity_{loop}_khz = {unity / 1e3:.6g}")
+    print(f"pm_{loop}_loop_deg = {degrees:.6g}")
+    print(f"f_unity_{loop}_loop_khz = {unity / 1e3:.6g}")
     return degrees
 
 
 def main() -> int:
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
-    normal = margin(run, "dm")
-    settling = margin(run, "dmfs")
-    print(f"pm_dm_deg = {min(normal, settling):.6g}")
-    print(f"pm_cm_deg = {margin(run, 'cm'):.6g}")
+    differential = {loop: margin(run, loop) for loop in ("normal", "fast_settle")}
+    _, lowest = measure.worst(differential, highest=False)
+    print(f"pm_dm_deg = {lowest:.6g}")
+    print(f"pm_cm_deg = {margin(run, 'common_mode'):.6g}")
     return 0
 
 

@@ -14,7 +14,7 @@ START, STOP = 2e-3, 4e-3
 def main() -> int:
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     levels, thds = [], []
-    cm_peak = 0.0
+    cm_peaks = {}
     for level in LEVELS_UVPP:
         table = spice.read_wrdata(run / f"thd_{level}.txt")
         time, vd, ocm = table["time"], table["vd"], table["ocm"]
@@ -25,19 +25,16 @@ def main() -> int:
 
         # the common mode is read against its own value before the signal starts
         if level <= 14000:
-            baseline = ocm[0]
-            cm_peak = max(cm_peak, measure.peak_deviation(time, ocm, START, STOP, baseline))
+            cm_peaks[level] = measure.peak_deviation(time, ocm, START, STOP, ocm[0])
 
     crossing = measure.level_at_thd(levels, thds, limit=1.0)
-    range_mvpp = crossing.value
     if crossing.flag == "upper_bound":
-        # third-order distortion grows with the square of the level
-        range_mvpp = crossing.value * (1.0 / thds[0]) ** 0.5
-        print(f"note: THD is over 1 % at the lowest level; range_mvpp is extrapolated from it")
+        print("note: THD is over 1 % at the lowest level; range_mvpp is extrapolated below it")
     elif crossing.flag == "lower_bound":
-        print(f"note: THD stays under 1 % up to the highest level; range_mvpp is that level, a lower bound")
+        print("note: THD stays under 1 % up to the highest level; range_mvpp is that level, a lower bound")
+    _, cm_peak = measure.worst(cm_peaks, highest=True)
     print(f"thd_pct = {thds[0]:.6g}")
-    print(f"range_mvpp = {range_mvpp:.6g}")
+    print(f"range_mvpp = {measure.range_at_thd(crossing, thds[0]):.6g}")
     print(f"cm_peak_mv = {1000 * cm_peak:.6g}")
     return 0
 

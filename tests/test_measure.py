@@ -294,3 +294,37 @@ def test_zero_crossing_rejects_bad_input():
         measure.zero_crossing([(0.0, 1.0), (0.1, -1.0), (0.2, 1.0)])
     with pytest.raises(ValueError):
         measure.zero_crossing([(0.0, float("nan")), (0.1, -1.0)])
+
+
+def test_range_at_thd_extrapolates_only_below_the_lowest_level():
+    below = measure.Crossing(10.0, "upper_bound")
+    assert measure.range_at_thd(below, 4.0) == pytest.approx(5.0)
+    assert measure.range_at_thd(measure.Crossing(12.3, "interpolated"), 0.5) == pytest.approx(12.3)
+    assert measure.range_at_thd(measure.Crossing(28.0, "lower_bound"), 0.1) == pytest.approx(28.0)
+
+
+def test_range_at_thd_rejects_inconsistent_input():
+    with pytest.raises(ValueError):
+        measure.range_at_thd(measure.Crossing(10.0, "upper_bound"), 0.5)
+    with pytest.raises(ValueError):
+        measure.range_at_thd(measure.Crossing(10.0, "upper_bound"), float("nan"))
+    with pytest.raises(ValueError):
+        measure.range_at_thd(measure.Crossing(10.0, "guess"), 2.0)
+
+
+def test_test_mode_error_of_matched_and_mismatched_paths():
+    test_gain, electrode_gain, error = measure.test_mode_error(-0.097, 0.097, -0.0985, 1e-3)
+    assert test_gain == pytest.approx(-97.0)
+    assert electrode_gain == pytest.approx(-98.5)
+    assert error == pytest.approx(100 * 1.5 / 98.5)
+    _, _, swapped = measure.test_mode_error(0.097, -0.097, -0.097, 1e-3)
+    assert swapped == pytest.approx(200.0)
+
+
+def test_test_mode_error_rejects_broken_steps():
+    with pytest.raises(ValueError):
+        measure.test_mode_error(0.1, 0.1, 0.1, 1e-3)
+    with pytest.raises(ValueError):
+        measure.test_mode_error(0.1, -0.1, 0.0, 1e-3)
+    with pytest.raises(ValueError):
+        measure.test_mode_error(0.1, -0.1, 0.1, 0.0)

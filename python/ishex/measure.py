@@ -369,3 +369,34 @@ def zero_crossing(points):
     if abs(ys[0]) < abs(ys[-1]):
         return Crossing(xs[0], "below")
     return Crossing(xs[-1], "above")
+
+
+def range_at_thd(crossing, lowest_thd, limit=1.0):
+    """Input range from a level_at_thd crossing.
+
+    When even the lowest level is over the limit, the range is extrapolated below it
+    with third-order distortion, which grows with the square of the level."""
+    if crossing.flag == "upper_bound":
+        if not math.isfinite(lowest_thd) or lowest_thd < limit:
+            raise ValueError("an upper bound needs the THD of the lowest level, at or over the limit")
+        return crossing.value * math.sqrt(limit / lowest_thd)
+    if crossing.flag in ("interpolated", "lower_bound"):
+        return crossing.value
+    raise ValueError(f"unknown crossing flag {crossing.flag!r}")
+
+
+def test_mode_error(rise, fall, through, step):
+    """Test-mode gain against the gain through the electrodes, in percent of the latter.
+
+    rise and fall are the output steps of the positive and negative test steps, through
+    the output step of an electrode step of the same size; all three are signed, so a
+    test path of the wrong sign shows as an error near 200 %."""
+    if step <= 0:
+        raise ValueError("the step must be positive")
+    if rise * fall >= 0:
+        raise ValueError("the two test steps must move the output in opposite directions")
+    if through == 0:
+        raise ValueError("the electrode step did not move the output")
+    test_gain = (rise - fall) / 2 / step
+    electrode_gain = through / step
+    return test_gain, electrode_gain, 100 * abs(test_gain - electrode_gain) / abs(electrode_gain)

@@ -24,7 +24,43 @@ next ADC. The channel inverts: outp falls when inp rises.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/ishex.toml` as `.ci/run` runs it, on the
+schematic netlists with junction areas and estimated wire loads (no layout is drawn yet). The
+bench that prints each figure is named in the first column; CMRR is the worst of 30 mismatch
+samples at each corner.
+
+| Figure (bench) | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Midband gain, dB (ac) | 39.4 to 40.6 | 39.71 | 39.71 | 39.71 |
+| Input noise 0.5 Hz to 5 kHz, uVrms (noise) | at most 5 | 3.89 | 3.60 | 4.29 |
+| Input range at 1 % THD, mVpp (thd) | at least 10 | 14.1 | 13.2 | 15.3 |
+| CMRR at 50 Hz, dB (cmrr) | at least 50 | 79.6 | 82.4 | 78.8 |
+| RFI shift, 80 mV at 100 MHz, mV (rfi: shift_mv) | at most 2 | 1.63 | 1.69 | 1.30 |
+| Predicted pair shift, mV (rfi: predicted_mv) | none | -1.26 | -1.53 | -1.01 |
+| Simulated pair shift, mV (rfi: pair_mv) | none | -1.64 | -1.82 | -1.30 |
+| Electrode switch part, mV (rfi: switch_mv) | none | 0.014 | 0.136 | 0.002 |
+| Pseudo-resistor part, mV (rfi: rps_mv) | none | -0.003 | -0.005 | 0.001 |
+| Test-mode gain error, % (channel) | at most 2 | 0.001 | 0.0001 | 0.085 |
+| Power, uW (channel) | at most 90 at tt | 72.3 | | |
+| Gain through the sequencer, dB (channel) | 39.4 to 40.6 | 39.71 | 39.71 | 39.70 |
+| Differential phase margin, normal and S_fs closed, deg (stab) | at least 45 | 82.0 | 86.7 | 79.9 |
+| Common-mode phase margin, deg (stab) | at least 45 | 63.2 | 68.6 | 56.4 |
+| Start-up to settled, ms (startup) | at most 1 | 0.695 | 0.037 | 0.695 |
+| High-pass corner, Hz (ac, stretch) | at most 1 at tt | 0.16 | | |
+| OTA input common mode against VCM, mV (ac, project row) | within 20 | 3.1 | -10.0 | 12.8 |
+| Output common-mode peak at 10 and 14 mVpp, mV (thd, project row) | at most 20 | 0.6 | 0.9 | 5.6 |
+| Pseudo-resistor pump at 0.50 +- 0.25 V, mV (rps, project row) | within 20 | 13.0 | -14.7 | -11.9 |
+| Sequencer bench failures, unknown outputs after reset (seq) | 0 | 0, 0 | | |
+
+The rfi shift is the magnitude of the channel's own shift (pair and switch) plus the magnitude of
+the pseudo-resistor's part. The predictor (`python3 -m ishex.rfi`, after Fiori and Crovetto,
+Sections II to V) reads the operating point of the pair it finds by its connections; at tt it
+gives an inversion coefficient of 1.86, C_gs of 1.18 pF on each side and C_T of 232 fF. It
+predicts 77 to 84 % of the simulated pair shift, with the same sign.
+
+Not built yet, and so not measured: the Verilog-A model and its two benches (rfi_band,
+model_agree, dyn_range), the sequencer's stock flow (flow_route, flow_setup, flow_hold), the
+drawn core and its extraction. signoff/pending lists them with everything else that is open.
 
 ## Pins
 
