@@ -18,7 +18,9 @@ ac lin 1 50 50
 let adm = mag(v(outp, outn))
 let adm_db = db(adm)
 set adm_db = "$&adm_db"
-alter vsn acmag = 0.5
+* 1 V on both electrodes, so the common-mode gain reads against the same 1 V as the differential
+alter vsp acmag = 1
+alter vsn acmag = 1
 ac lin 1 50 50
 let acm = mag(v(outp, outn))
 let acm_db = db(acm)

@@ -34,7 +34,7 @@ samples at each corner.
 | Midband gain, dB (ac) | 39.4 to 40.6 | 39.71 | 39.71 | 39.71 |
 | Input noise 0.5 Hz to 5 kHz, uVrms (noise) | at most 5 | 3.89 | 3.60 | 4.29 |
 | Input range at 1 % THD, mVpp (thd) | at least 10 | 14.1 | 13.2 | 15.3 |
-| CMRR at 50 Hz, dB (cmrr) | at least 50 | 79.6 | 82.4 | 78.8 |
+| CMRR at 50 Hz, dB (cmrr) | at least 50 | 73.6 | 76.3 | 72.8 |
 | RFI shift, 80 mV at 100 MHz, mV (rfi: shift_mv) | at most 2 | 1.63 | 1.69 | 1.30 |
 | Predicted pair shift, mV (rfi: predicted_mv) | none | -1.26 | -1.53 | -1.01 |
 | Simulated pair shift, mV (rfi: pair_mv) | none | -1.64 | -1.82 | -1.30 |
