@@ -43,6 +43,26 @@ zero bias. The attempts, all in the rps bench:
   operating point failed; long low-threshold pairs fixed it, and two of them in series gave
   +13.0 mV (tt), -14.7 mV (ss_cold) and -11.9 mV (ff_hot).
 
+The pump over temperature
+-------------------------
+
+The rps bench at the crossings (`make crossings-blocks`) nulls the string's mean current 31.0 mV below
+VCM at tt_hot, against the project's 20 mV, and 19.1 mV above it at tt_cold: a 50 mV swing over
+temperature at one process corner. The recorded attempts, each at tt_hot, tt_cold, ss_cold and ff_hot
+(rps bench, schematic, one-off copies outside the repository; the kept design gives -30.6, +19.4,
+-14.6 and -11.6 mV there):
+
+1. the divider's lower MIM c4b from 11.8 to 12.4 um (output share 0.42 to 0.39): -23.8, +31.5, -5.0
+   and +5.5 mV;
+2. c4b to 11.2 um (share 0.44): -42.3, +6.6, -22.6 and -26.6 mV;
+3. the four leak diodes from L = 16 to 20 um (L = 32 um has no model bin): -31.2, +17.2, -14.6 and
+   +0.9 mV.
+
+The divider moves every corner the same way and leaves the 50 mV between tt_hot and tt_cold, so no
+share holds both within 20 mV, and the leak path is not the cause. The pump is not mended; it stays
+in the pending list. At the pump's worst the input node sits 31 mV below VCM only while the output
+swings its full 0.5 Vpp, and the input range at tt_hot is 16.3 mVpp (crossings-blocks).
+
 The input-side device rectifies the carrier
 -------------------------------------------
 
@@ -139,25 +159,43 @@ its Vdsat at both extremes at all nine corners. The tightest is the NMOS cascode
 Output common mode over mismatch
 --------------------------------
 
-The 30-sample thd run at ss_cold (`make review-thd`) puts the input range of its worst sample at
-8.47 mVpp. Over the same samples the output common mode spreads by about +-70 mV, and the input common
-mode follows it through Rps. This is not mended yet. Trials on the schematic, each read over eight
-mismatch samples of the ac bench at ss_cold, narrowed the cause down:
+The 30-sample thd run at ss_cold (`make review-thd`, extracted core) put the input range of its worst
+sample at 8.47 mVpp. Over the same samples the output common mode spread by about +-70 mV, and the
+input common mode followed it through Rps. Samples whose input node sat more than 50 mV below VCM
+lost range, because the sink and its cascode run out of headroom at the output's low peak.
+
+Trials on the schematic, each read over eight mismatch samples of the ac bench at ss_cold, narrowed
+the cause down:
 
 - A current of 100 nA into each output moves the output common mode by 18.7 mV, so the loop
   transconductance is 10.7 uA/V. For a degenerated pair it is close to the load current over the
-  pair's linear range (3 uA over 0.4 V), whatever the pair's own current and degeneration.
+  pair's linear range (3.3 uA over about 0.3 V), whatever the pair's own current and degeneration.
   Quadrupling the CMFB tails with a quarter of the degeneration, or tripling the mirror into the cmc
   diode with a three times wider diode, left both that figure and the spread unchanged.
-- The spread comes mostly from the currents that the CMFB has to absorb. The vbp reference MP1
-  (W = 10 um, L = 2 um) sets the tail, the CMFB tails and the followers. At L = 8 um the spread fell
-  from about +-80 mV to +-29 mV, but the common mode moved by 250 mV, because MP1 then no longer has
-  the tail source's length. At L = 2 um with four times the area and current, the spread was still
-  about +-50 mV.
+- At the operating point (ss_cold) the vbp reference MP1 carried 1.1 uA at gm/Id = 17 and set the
+  tail (13.4 uA) and, through the CMFB tails, the loads (3.3 uA each). An error of 1 % in MP1
+  unbalances each sink by about 0.1 uA against the load and half the tail, which is 19 mV of output
+  common mode. At L = 8 um the spread fell from about +-80 mV to +-29 mV, but the common mode moved
+  by 250 mV, because MP1 then no longer has the tail source's length.
 
-The next step is a reference chain whose mirrors run at a larger overdrive with the tail's own length
-(the tail source is drawn, so it changes with the layout), or a CMFB that drives the sinks, whose
-current is three times the loads'.
+The recorded attempts on the input range of the worst sample (thd at ss_cold, 30 samples, schematic
+core, one-off runs outside the repository):
+
+1. MP1 with eight 5 um fingers instead of two, at 4.5 uA, with its NMOS feed MN1 and both cascodes
+   scaled alike, so that it keeps the tail's length and current density. The ac spread over eight
+   samples fell from 56 mV rms to 32 mV rms, the nominal common mode moved by -4.3 mV, and the worst
+   of 30 samples rose from 8.47 to 9.92 mVpp (sample 13, input node 67 mV below VCM). Power rises by
+   about 6 uW.
+2. With that, the vbnc diode MN3 widened so that the NMOS cascode takes more of the headroom at the
+   output's low peak. At 4 times its width the worst sample gave 12.43 mVpp, but the sinks then sat
+   near the edge of saturation at rest and the gain at ss_cold fell from 39.70 to 39.39 dB, below the
+   gain row; 2 and 1.5 times gave 39.64 and 39.68 dB.
+3. 1.5 times (W = 0.9 um): 11.04 mVpp at the worst of 30 samples (sample 13), 13.81 mVpp nominal, gain
+   39.68 dB at ss_cold and 39.67 dB at ff_hot on the schematic. This is kept.
+
+The input common mode of the worst samples still lies 50 to 67 mV below VCM. A CMFB that drives the
+sinks, whose current is three times the loads', would cut the spread by about three, but it changes
+the drawn core and its common-mode loop.
 
 Cosimulation bridge
 -------------------

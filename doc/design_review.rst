@@ -59,8 +59,9 @@ belongs to a part that is not built; signoff/pending lists it.
      - blocks input_range at ss_cold
      - Degenerated pfet_01v8_lvt pairs with wells on their own sources, linear over +-0.3 V.
      - Project row output_cm_peak (thd.cm_peak_mv within 20 mV) at every corner. make review-thd
-       misses: its worst sample reaches 8.47 mVpp, with the output common mode spread by about
-       +-70 mV over mismatch. Listed as open.
+       (30 samples at ss_cold, extracted core): worst sample 11.52 mVpp, after the vbp reference
+       was given four times its fingers and current and the vbnc diode 1.5 times its width (it gave
+       8.47 mVpp before).
    * - DR-7
      - The electrode switch rectifies the carrier ahead of the gain.
      - blocks rfi_shift

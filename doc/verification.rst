@@ -140,131 +140,134 @@ Target crossings-blocks. The cmrr entry is the least and the greatest of 30 mism
      - ff_hot_rc_high
      - ss_cold_rc_low
    * - Gain, dB (ac)
-     - 39.71
-     - 39.67
      - 39.68
-     - 39.70
-     - 39.69
-     - 39.69
+     - 39.64
+     - 39.66
+     - 39.68
+     - 39.67
+     - 39.66
    * - High-pass corner, Hz (ac)
-     - 0.071
-     - 0.358
+     - 0.062
+     - 0.384
      - 0.168
-     - 0.169
-     - 0.462
-     - 0.045
+     - 0.170
+     - 0.509
+     - 0.041
    * - Low-pass corner, kHz (ac)
-     - 76.0
-     - 77.8
-     - 81.7
-     - 72.3
+     - 75.8
+     - 77.9
+     - 81.6
+     - 72.2
      - 65.2
-     - 90.6
+     - 90.4
    * - Input common mode against VCM, mV (ac)
-     - 12.7
-     - -0.6
-     - 2.4
+     - 8.4
+     - -0.0
+     - 2.8
      - 0.6
-     - 4.9
-     - -10.2
+     - 6.5
+     - -13.7
    * - Output common mode against VCM, mV (ac)
-     - 12.9
-     - -3.2
-     - 2.5
+     - 8.6
+     - -0.0
+     - 2.6
      - 5.5
-     - 19.1
-     - -10.1
+     - 23.4
+     - -13.6
    * - Input noise, uVrms (noise)
-     - 3.96
-     - 4.76
+     - 3.97
+     - 4.75
      - 4.04
      - 4.64
-     - 4.64
+     - 4.63
      - 4.06
    * - CMRR at 50 Hz, dB (cmrr)
-     - 74.0 to 86.0
-     - 72.7 to 80.2
-     - 71.9 to 84.7
-     - 75.2 to 79.8
-     - 73.9 to 83.4
-     - 73.3 to 79.7
+     - 75.3 to 81.8
+     - 72.9 to 79.6
+     - 73.0 to 80.3
+     - 75.3 to 79.9
+     - 74.6 to 82.3
+     - 74.0 to 78.2
    * - Differential phase margin, deg (stab)
-     - 82.3
-     - 79.3
-     - 81.2
-     - 80.9
-     - 81.7
-     - 81.9
+     - 81.3
+     - 78.0
+     - 80.0
+     - 79.7
+     - 80.7
+     - 80.6
    * - Common-mode phase margin, deg (stab)
-     - 69.8
-     - 58.5
-     - 65.4
-     - 64.0
-     - 69.9
-     - 58.2
+     - 68.8
+     - 57.3
+     - 64.4
+     - 62.9
+     - 68.9
+     - 57.2
    * - Open-loop gain, dB (stab)
-     - 77.0
      - 75.7
-     - 76.0
-     - 77.0
-     - 76.3
-     - 76.6
+     - 74.3
+     - 74.7
+     - 75.5
+     - 74.9
+     - 75.2
    * - Start-up to settled, ms (startup)
-     - 0.035
+     - 0.036
      - 0.695
      - 0.695
      - 0.695
      - 0.695
-     - 0.032
+     - 0.025
    * - Pseudo-resistor pump, mV (rps)
-     - -14.8
-     - -12.4
-     - 19.1
-     - **-31.0**
-     - -10.2
+     - -14.6
+     - -12.1
+     - 19.4
+     - **-30.6**
+     - -9.8
      - -14.9
    * - Input range at 1 % THD, mVpp (thd)
-     - 15.1
-     - 13.5
-     - 13.0
-     - 16.3
-     - 15.4
-     - 13.2
+     - 15.9
+     - 14.4
+     - 13.6
+     - 16.8
+     - 16.1
+     - 13.8
    * - Output common-mode peak, mV (thd)
-     - 1.5
-     - 9.9
-     - 2.1
-     - 0.8
-     - 6.2
-     - 0.8
+     - 1.0
+     - 10.1
+     - 1.4
+     - 0.9
+     - 5.9
+     - 1.2
    * - Gain through the sequencer, dB (channel)
-     - 39.71
-     - 39.67
      - 39.69
-     - 39.70
-     - 39.69
-     - 39.69
+     - 39.64
+     - 39.66
+     - 39.68
+     - 39.66
+     - 39.66
    * - Test-mode gain error, % (channel)
      - 0.004
-     - 0.018
+     - 0.056
      - 0.005
-     - 0.001
-     - 0.083
+     - 0.002
+     - 0.096
      - 0.000
    * - Power, uW (channel)
-     - 80.3
-     - 64.3
-     - 72.0
-     - 72.3
-     - 81.3
-     - 63.3
+     - 87.1
+     - 69.8
+     - 78.2
+     - 78.5
+     - 88.3
+     - 68.8
 
 Every row holds at the six corners except rps_pump, which is missed at tt_hot. There the
-pseudo-resistor string alone under 0.50 +- 0.25 V nulls its mean current 31.0 mV below VCM, against
-the project's limit of 20 mV. Noise keeps the least margin, 4.76 uVrms against 5 uVrms at
-ff_hot_1v62. The input common mode stays within 12.7 mV of VCM. The power row binds at tt only and
-is printed for reference. The output common mode against VCM has no row. The crossing
-ff/70 C/1.62 V that DR-5 names keeps 13.5 mVpp of input range.
+pseudo-resistor string alone under 0.50 +- 0.25 V nulls its mean current 30.6 mV below VCM, against
+the project's limit of 20 mV (design notes, "The pump over temperature"). Noise keeps the least
+margin, 4.75 uVrms against 5 uVrms at ff_hot_1v62. The input common mode stays within 13.7 mV of
+VCM. The power row binds at tt only and is printed for reference; at the two crossings with the
+high supply it reaches 87.1 and 88.3 uW. The output common mode against VCM has no row. The crossing
+ff/70 C/1.62 V that DR-5 names keeps 14.4 mVpp of input range. The open-loop gain is 74.3 to 75.7 dB
+(1 to 1.3 dB less than before the vbnc diode was widened) against the review's 80 dB budget, and the
+gain rows hold.
 
 RFI at the crossings
 --------------------
@@ -333,7 +336,8 @@ ss_cold_rc_low (-0.158 mV), where it offsets part of the pair's 0.907 mV.
 Input range over mismatch at ss_cold
 ------------------------------------
 
-Target review-thd, 30 mismatch samples with fixed seeds.
+Target review-thd, 30 mismatch samples with fixed seeds, extracted core, run on the design with the
+larger vbp reference and the wider vbnc diode (design notes, "Output common mode over mismatch").
 
 .. list-table::
    :header-rows: 1
@@ -343,26 +347,29 @@ Target review-thd, 30 mismatch samples with fixed seeds.
      - Nominal
      - Worst sample
      - Other end of the samples
+     - Before the bias change
    * - Input range at 1 % THD, mVpp
-     - 13.09
-     - **8.47** (sample 17)
-     - 16.22 (sample 24)
+     - 13.61
+     - **11.52** (sample 17)
+     - 16.36 (sample 13)
+     - 8.47 to 16.22
    * - Output common-mode peak at 10 and 14 mVpp, mV
-     - 0.92
-     - 5.92 (sample 17)
-     - 0.90 (sample 15)
+     - 1.18
+     - 4.15 (sample 9)
+     - 0.51
+     - 0.90 to 5.92
    * - Input common mode against VCM, mV
-     - -12.8
-     - -65.5 (sample 17)
-     - 104.2 (sample 20)
+     - -17.1
+     - -56.3 (sample 9)
+     - 44.6 (sample 13)
+     - -65.5 to 104.2
 
-Sample 17 misses the specification's input range of 10 mVpp. Its THD is already 1.40 % at
-10 mVpp, the lowest level of the bench, so its range of 8.47 mVpp is extrapolated below that
-level. The output common mode stays within 6 mV in every sample. The range follows the input common
-mode. The four samples whose input node sits more than 50 mV below VCM give 8.5 to 11.0 mVpp, and
-every sample above VCM gives at least 13.1 mVpp. The input common mode leaves the project's 20 mV
-window in 19 of the 30 samples (9 below and 10 above). The input_range and input_cm rows are judged
-at the nominal point only, so signoff reports them met and CI shows neither effect.
+Every sample meets the specification's input range of 10 mVpp; the worst keeps 1.5 mVpp. THD at
+10 mVpp is at most 0.38 %. The range still follows the input common mode: the three samples whose
+input node sits more than 50 mV below VCM give 11.5 to 12.3 mVpp, and every sample above VCM gives
+at least 14.5 mVpp. The input common mode leaves the project's 20 mV window in 16 of the 30 samples
+(11 below and 5 above). The input_range and input_cm rows are judged at the nominal point only, so
+signoff shows neither spread.
 
 Lower gmin
 ----------
@@ -536,89 +543,91 @@ peaks. The margin is Vds minus the model's Vdsat, and U_T is kT/q at the corner'
      - ff_hot_rc_high
      - ss_cold_rc_low
    * - Sink MS1, MS2: margin, mV
-     - 110
-     - 117
-     - 104
-     - 121
-     - 100
-     - 108
-     - 113
-     - 104
-     - 117
-   * - Sink: Vds, U_T
-     - 6.2
-     - 6.9
-     - 5.4
-     - 7.1
-     - 5.3
-     - 6.5
-     - 5.7
-     - 5.4
-     - 6.9
-   * - Cascode MC1, MC2: margin, mV
-     - 76
-     - 59
-     - 99
      - 91
-     - 73
-     - 52
-     - 111
-     - 102
-     - 61
-   * - Cascode: Vds, U_T
+     - 95
+     - 87
+     - 99
+     - 84
+     - 90
+     - 93
+     - 87
+     - 95
+   * - Sink: Vds, U_T
+     - 5.5
+     - 6.0
      - 4.9
-     - 4.5
-     - 5.3
-     - 5.9
-     - 4.4
-     - 4.2
-     - 5.7
-     - 5.4
-     - 4.6
-   * - Load ML1, ML2: margin, mV
+     - 6.1
+     - 4.8
+     - 5.8
+     - 5.1
+     - 4.9
+     - 6.0
+   * - Cascode MC1, MC2: margin, mV
+     - 95
+     - 75
+     - 120
+     - 109
+     - 92
+     - 71
+     - 131
      - 124
-     - 113
-     - 138
+     - 78
+   * - Cascode: Vds, U_T
+     - 5.6
+     - 5.2
+     - 6.0
+     - 6.6
+     - 5.1
+     - 5.0
+     - 6.4
+     - 6.1
+     - 5.3
+   * - Load ML1, ML2: margin, mV
+     - 125
+     - 114
+     - 139
      - 126
-     - 127
-     - 115
-     - 137
+     - 128
+     - 116
      - 138
-     - 113
+     - 139
+     - 114
    * - Load: Vds, U_T
-     - 10.6
+     - 10.7
      - 10.9
      - 10.2
      - 11.5
-     - 9.7
+     - 9.8
      - 11.0
-     - 10.1
+     - 10.2
      - 10.2
      - 10.9
    * - Load cascode MLC1, MLC2: margin, mV
-     - 639
-     - 503
-     - 752
-     - 811
-     - 437
-     - 695
-     - 553
-     - 749
-     - 501
+     - 638
+     - 507
+     - 747
+     - 815
+     - 432
+     - 694
+     - 552
+     - 744
+     - 504
    * - Load cascode: Vds, U_T
      - 28.5
-     - 25.3
-     - 29.1
-     - 38.4
-     - 18.4
-     - 33.5
-     - 22.4
-     - 29.0
-     - 25.2
+     - 25.5
+     - 28.9
+     - 38.6
+     - 18.2
+     - 33.4
+     - 22.3
+     - 28.8
+     - 25.4
 
 Every device stays above its Vdsat at both peaks and all nine corners. The tightest is the NMOS
-cascode at 0 C and 1.62 or 1.8 V (52 to 61 mV, 4.2 to 4.6 U_T). At 70 C the sink and its cascode on
-the side of the low peak together keep 9.7 to 11.5 U_T, against the 8 U_T that DR-5 asks for.
+cascode at 0 C and 1.62 or 1.8 V (71 to 78 mV, 5.0 to 5.3 U_T; 52 to 61 mV before the vbnc diode was
+widened, see the design notes under "Output common mode over mismatch"). At 70 C the sink and its
+cascode on the side of the low peak together keep 9.8 to 11.5 U_T, against the 8 U_T that DR-5 asks
+for.
 
 Open results
 ------------

@@ -11,14 +11,14 @@ T {rps gate bias replica} -60 230 0 0 0.25 0.25 {}
 T {isolates vbn from the bench pin} -10 -154 0 0 0.18 0.18 {}
 T {cascode, sink vds} 10 -10 0 0 0.18 0.18 {}
 T {iref diode, two sink fingers} -10 138 0 1 0.18 0.18 {}
-T {two unit fingers, 1 uA} 310 -292 0 1 0.18 0.18 {}
+T {eight unit fingers, 4.5 uA: its mismatch sets tail against sinks} 310 -292 0 1 0.18 0.18 {}
 T {same density as the tail cascode} 330 -162 0 0 0.18 0.18 {}
 T {cascode, sink vds} 330 -10 0 0 0.18 0.18 {}
-T {1 uA} 330 138 0 0 0.18 0.18 {}
+T {4.5 uA} 330 138 0 0 0.18 0.18 {}
 T {sets the tail source vds} 690 -292 0 1 0.18 0.18 {}
 T {1 uA} 710 138 0 0 0.18 0.18 {}
 T {copies mp2, no start-up loop} 910 -292 0 0 0.18 0.18 {}
-T {sink vds near 0.16 V} 890 138 0 1 0.18 0.18 {}
+T {vbnc 1.5x wide: cascode headroom at the low peak} 890 138 0 1 0.18 0.18 {}
 T {0.5 uA} 1210 -292 0 0 0.18 0.18 {}
 T {strong inversion, vcm minuend} 1190 138 0 1 0.18 0.18 {}
 T {weak inversion follower} 1450 -72 0 0 0.18 0.18 {}
@@ -198,14 +198,14 @@ C {devices/opin.sym} 1000 -150 0 0 {name=p9 lab=vbnc}
 C {sky130_fd_pr/res_high_po.sym} 0 -190 0 0 {name=RI W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -20 -40 0 0 {name=MN0C L=4 W=32 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 20 110 0 1 {name=MN0 L=8 W=64 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -40 0 0 {name=MN1C L=4 W=32 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 110 0 0 {name=MN1 L=8 W=64 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -190 0 0 {name=MP1C L=0.5 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 340 -320 0 1 {name=MP1 L=2 W=10 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -40 0 0 {name=MN1C L=4 W=128 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 110 0 0 {name=MN1 L=8 W=256 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -190 0 0 {name=MP1C L=0.5 W=8 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 340 -320 0 1 {name=MP1 L=2 W=40 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 110 0 0 {name=MN2 L=8 W=64 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 720 -320 0 1 {name=MP2 L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 880 -320 0 0 {name=MP3 L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 110 0 1 {name=MN3 L=1 W=0.6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 110 0 1 {name=MN3 L=1 W=0.9 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1180 -320 0 0 {name=MP4 L=2 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1220 110 0 1 {name=MN4 L=20 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 -100 0 0 {name=MN5 L=2 W=64 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}

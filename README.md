@@ -80,7 +80,6 @@ the schematic and inn on the extraction.
 
 Open, and so not signed off: the Verilog-A model and its two benches (rfi_band, model_agree,
 dyn_range), the sequencer's stock flow (flow_route, flow_setup, flow_hold), the datasheet, the
-output common mode over mismatch (the 30-sample thd run at ss_cold reaches only 8.47 mVpp), the
 pseudo-resistor pump at tt and 70 C, and the noise of the reset switch's junction, which ngspice does
 not model. signoff/pending lists every open item with its reason, and doc/verification.rst holds the
 runs outside CI.
