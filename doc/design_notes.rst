@@ -191,7 +191,10 @@ core, one-off runs outside the repository):
    near the edge of saturation at rest and the gain at ss_cold fell from 39.70 to 39.39 dB, below the
    gain row; 2 and 1.5 times gave 39.64 and 39.68 dB.
 3. 1.5 times (W = 0.9 um): 11.04 mVpp at the worst of 30 samples (sample 13), 13.81 mVpp nominal, gain
-   39.68 dB at ss_cold and 39.67 dB at ff_hot on the schematic. This is kept.
+   39.68 dB at ss_cold and 39.67 dB at ff_hot on the schematic. This is kept. The sinks' lower Vds
+   costs 1 to 1.3 dB of open-loop gain (stab.a0_db, 74.3 to 75.7 dB at the six crossings in
+   `make crossings-blocks`, extracted core), and the extracted run of `make review-thd` puts the
+   worst sample at 11.52 mVpp.
 
 The input common mode of the worst samples still lies 50 to 67 mV below VCM. A CMFB that drives the
 sinks, whose current is three times the loads', would cut the spread by about three, but it changes
