@@ -127,7 +127,8 @@ The x-side switch now has its body on the switch's middle node, which an NMOS dr
 inverter stage holds at VCM while the switch is open. Its junctions see only the few millivolts
 between the input node and VCM, so the compensating device is gone and the switch is back to minimum
 width. On silicon the body is an isolated p-well over deep n-well. Halving and doubling the switch's
-junctions now gives 6.2 mV and 2.0 mV against 3.7 mV as drawn (same target, ff_hot).
+junctions now gives 7.9 mV and 2.6 mV against 4.8 mV as drawn (same target, ff_hot, after the bias
+change described under "Output common mode over mismatch"; 6.2, 2.0 and 3.7 mV before it).
 
 At 70 C that zero-biased junction is a conductance of about 1.3e-12 S to VCM, three times the
 pseudo-resistor's, so the input node sits close to VCM at hot corners whatever the output common mode
@@ -154,7 +155,9 @@ VCM stays at 0.53 to 0.56 V. The headroom bench (`make review-headroom`, schemat
 outputs at -0.25 V and +0.25 V around the operating point. Every sink, cascode and load stays above
 its Vdsat at both extremes at all nine corners. The tightest is the NMOS cascode at 0 C and 1.62 or
 1.8 V, with 52 to 61 mV (4.2 to 4.6 U_T) above Vdsat. At 70 C the sink and cascode together keep 9.7 to
-11.5 U_T against the 8 U_T that the plan asks for.
+11.5 U_T against the 8 U_T that the plan asks for. After the vbnc diode was widened (next section)
+the same run gives the cascode 71 to 78 mV (5.0 to 5.3 U_T) at those corners, and 9.8 to 11.5 U_T
+for the sink and cascode at 70 C.
 
 Output common mode over mismatch
 --------------------------------

@@ -30,7 +30,7 @@ belongs to a part that is not built; signoff/pending lists it.
      - gmin = 1e-16 in the configuration; every bench that starts from an operating point prints
        xcm_mv.
      - Project row input_cm (ac.xcm_mv within 20 mV) at every corner. make review-gmin: at gmin
-       1e-17 gain_db moves by under 0.001 %, and f_hp_hz by 1.38 % at ss_cold against the 1 %
+       1e-17 gain_db moves by under 0.001 %, and f_hp_hz by 1.40 % at ss_cold against the 1 %
        asked for, which is listed as open.
    * - DR-3
      - The state pin read normal while S_fs still shorted Cf, so a step applied on the pin's edge
@@ -67,7 +67,7 @@ belongs to a part that is not built; signoff/pending lists it.
      - blocks rfi_shift
      - S_el drops less than 10 % of the carrier at 100 MHz.
      - rfi prints switch_mv at every corner; make review-electrode, with the electrode at
-       vref_e +- 0.3 V, gives at most 0.785 mV (ss_cold, extracted core).
+       vref_e +- 0.3 V, gives at most 0.786 mV (ss_cold, extracted core).
    * - DR-8
      - In weak inversion the pair has too little C_gs to hold the tail node, so the carrier shifts
        the baseline by several millivolts.
@@ -86,7 +86,7 @@ belongs to a part that is not built; signoff/pending lists it.
      - The gain budget held only the loop gain.
      - degrades margin
      - Every term budgeted: open-loop gain of 80 dB, follower gain 0.995, under 2 fF across Cf. The
-       OTA reaches 76.2 to 76.5 dB, which is listed as open.
+       OTA reaches 74.9 to 75.2 dB (extracted, CI), which is listed as open.
      - ac at every corner; stab prints a0_db.
    * - DR-11
      - Rps rectifies the carrier over Rps Cf, far longer than the rfi transient.
@@ -163,14 +163,14 @@ belongs to a part that is not built; signoff/pending lists it.
      - blocks input_cm on silicon
      - The x-side reset switch has its body on the switch's middle node, held at VCM while open, so
        its junctions see no dc at the input node. The compensating device is removed.
-     - make review-leak: 6.2, 3.7 and 2.0 mV at 0.5, 1 and 2 times the junction size (ff_hot,
+     - make review-leak: 7.9, 4.8 and 2.6 mV at 0.5, 1 and 2 times the junction size (ff_hot,
        extracted core); project row input_cm at every corner in CI.
    * - R3-5
      - The sinks' and cascodes' margins at the output extremes had been read only at the operating
        point, with VCM at 0.53 to 0.56 V instead of 0.50 V.
      - degrades margin
      - None needed. Every device keeps its saturation at +-0.25 V differential output at all nine
-       corners, the NMOS cascode by 4.2 U_T at 0 C and the sink with its cascode by 9.7 U_T at 70 C.
+       corners, the NMOS cascode by 5.0 U_T at 0 C and the sink with its cascode by 9.8 U_T at 70 C.
        VCM stays where it is.
      - make review-headroom (schematic core), recorded in the verification document.
 

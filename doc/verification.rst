@@ -9,8 +9,9 @@ review's extra runs (DR-2, DR-5, DR-6, DR-7 and R3-4) are made. Every figure com
 from their schematics, with junction areas and estimated wire loads, as in CI. The headroom bench
 reads the core's devices by name, so it runs on the core's schematic (its LVS netlist). The
 [spice] options are those of signoff/ishex.toml (gmin = 1e-16) unless a table says otherwise. The
-tables hold runs of revision 37ef26e, whose cells and benches are those of 2ec20ba apart from the
-rfi bench.
+tables hold runs of revision 7ac732e, which gave the vbp reference four times its fingers and
+current and the vbnc diode 1.5 times its width, except "RFI over mismatch", which holds runs of
+revision 37ef26e, before that change, and was not run again.
 
 Running
 -------
@@ -65,7 +66,9 @@ a row for each copy with the specification's 2 mV limit.
      - 0 C
      - low
 
-The targets were run one at a time with ``JOBS=3``. CPU minutes are user and system time over all
+On revision 7ac732e, crossings-blocks, review-thd and review-headroom were run one at a time with
+``JOBS=6``, then crossings-rfi beside review-electrode, review-gmin and review-leak with ``JOBS=4``
+each. review-rfi-mismatch was run on 37ef26e with ``JOBS=3``. CPU minutes are user and system time over all
 processes, as each target writes them to build/crossings/cpu.
 
 .. list-table:: Targets
@@ -80,28 +83,28 @@ processes, as each target writes them to build/crossings/cpu.
    * - crossings-blocks
      - ac, noise, cmrr (30 samples), stab, startup, rps, thd and channel at the six added corners
      - 222
-     - 20.0
+     - 19.5
      - rps_pump missed at tt_hot
    * - crossings-rfi
      - rfi at the six added corners
      - 6
-     - 78.6
+     - 86.4
      - every row met
    * - review-thd
      - thd at ss_cold, nominal and 30 mismatch samples (DR-6)
      - 31
-     - 13.6
-     - one sample below 10 mVpp
+     - 12.5
+     - every sample at least 11.5 mVpp
    * - review-gmin
      - ac at tt, ss_cold and ff_hot with gmin = 1e-16 and 1e-17 (DR-2)
      - 6
      - 0.3
-     - every row met
+     - f_hp_hz moves 1.40 % at ss_cold
    * - review-electrode
      - rfi with the electrode dc 0.3 V above and below vref_e, at tt, ss_cold and ff_hot (DR-7).
        ``ELECTRODE_CORNERS`` changes the corners.
      - 6
-     - 71.1
+     - 81.9
      - every row met
    * - review-rfi-mismatch
      - rfi at tt, nominal and 10 mismatch samples
@@ -112,7 +115,7 @@ processes, as each target writes them to build/crossings/cpu.
      - ac at ff_hot in three copies of the tree, with the junctions of the reset switch's x-side
        device (Mreset_x) at 0.5, 1 and 2 times their drawn size (R3-4)
      - 3
-     - 0.3
+     - 0.4
      - every row met
    * - review-headroom
      - the headroom bench at the nine corners (DR-5)
@@ -287,33 +290,33 @@ entry.
      - ff_hot_rc_high
      - ss_cold_rc_low
    * - Shift, mV
-     - 0.714
-     - 0.698
-     - 0.794
-     - 0.686
-     - 0.565
-     - 0.751
-   * - Carrier on inp, mV
      - 0.713
      - 0.697
-     - 0.793
-     - 0.685
+     - 0.796
+     - 0.687
      - 0.564
-     - 0.749
-   * - Carrier on inn, mV
-     - 0.714
-     - 0.698
-     - 0.794
-     - 0.686
-     - 0.565
-     - 0.751
-   * - Pair, mV
-     - 0.731
-     - 0.714
-     - 0.817
+     - 0.753
+   * - Carrier on inp, mV
+     - 0.712
      - 0.697
+     - 0.795
+     - 0.686
+     - 0.564
+     - 0.752
+   * - Carrier on inn, mV
+     - 0.713
+     - 0.697
+     - 0.796
+     - 0.687
+     - 0.564
+     - 0.753
+   * - Pair, mV
+     - 0.730
+     - 0.713
+     - 0.818
+     - 0.698
      - 0.567
-     - 0.907
+     - 0.909
    * - Electrode switch, mV
      - -0.018
      - -0.017
@@ -329,9 +332,9 @@ entry.
      - 0.0004
      - 0.0021
 
-The rfi_shift row is met at the six corners, the worst being 0.794 mV at tt_cold against 2 mV. The
-two entries agree within 0.002 mV at every corner. The electrode switch gives its largest part at
-ss_cold_rc_low (-0.158 mV), where it offsets part of the pair's 0.907 mV.
+The rfi_shift row is met at the six corners, the worst being 0.796 mV at tt_cold against 2 mV. The
+two entries agree within 0.003 mV at every corner. The electrode switch gives its largest part at
+ss_cold_rc_low (-0.158 mV), where it offsets part of the pair's 0.909 mV.
 
 Input range over mismatch at ss_cold
 ------------------------------------
@@ -388,20 +391,22 @@ the deck's own .option line overrides a .spiceinit line.
      - Input common mode, mV, at 1e-16 and 1e-17
    * - tt
      - 0.000 %
-     - +0.01 % (0.1641 to 0.1641 Hz)
+     - +0.01 % (0.1647 to 0.1647 Hz)
      - 3.2 and 3.3
    * - ss_cold
      - 0.000 %
-     - +1.38 % (0.03265 to 0.03310 Hz)
-     - -12.8 and -13.6
+     - **+1.40 %** (0.02871 to 0.02911 Hz)
+     - -17.1 and -18.0
    * - ff_hot
      - 0.000 %
-     - 0.00 % (0.5429 to 0.5429 Hz)
-     - 3.7 and 3.7
+     - 0.00 % (0.5866 to 0.5866 Hz)
+     - 4.8 and 4.8
 
-The gain does not move. The high-pass corner moves by 1.4 % at ss_cold and the input common mode by
-0.8 mV, so gmin does not set the input node. The gain, hp_corner and input_cm rows are met at both
-values.
+The gain does not move. The high-pass corner moves by 1.4 % at ss_cold, against the 1 % that DR-2
+asks for, and the input common mode by 0.9 mV, so gmin does not set the input node. The gain,
+hp_corner and input_cm rows are met at both values. A one-off rfi run at ss_cold with the whole
+configuration at gmin = 1e-17 (schematic core) converged and gave 0.524 mV against 0.525 mV at
+1e-16, so the configuration can move to 1e-17 and this check to 1e-18; that is not done yet.
 
 RFI with the electrode dc at the ends of its range
 --------------------------------------------------
@@ -420,29 +425,29 @@ its parts are those of that entry.
      - ss_cold
      - ff_hot
    * - High: shift, mV
-     - 0.757
-     - 0.785
+     - 0.758
+     - 0.786
      - 0.696
    * - High: pair, mV
-     - 0.726
-     - 0.709
-     - -0.692
+     - 0.727
+     - 0.710
+     - 0.692
    * - High: electrode switch, mV
      - 0.030
      - 0.076
-     - -0.003
+     - 0.003
    * - High: pseudo-resistor, mV
      - 0.0010
      - 0.0007
-     - -0.0011
+     - 0.0011
    * - Low: shift, mV
-     - 0.722
-     - 0.736
+     - 0.723
+     - 0.737
      - 0.640
    * - Low: pair, mV
      - 0.731
-     - 0.759
-     - 0.641
+     - 0.761
+     - 0.640
    * - Low: electrode switch, mV
      - -0.009
      - -0.024
@@ -452,7 +457,7 @@ its parts are those of that entry.
      - 0.0008
      - 0.0011
 
-Both rows are met at the three corners, the worst being 0.785 mV (high, ss_cold) against 2 mV. The
+Both rows are met at the three corners, the worst being 0.786 mV (high, ss_cold) against 2 mV. The
 electrode switch gives at most 0.076 mV, with the electrode 0.3 V above vref_e at ss_cold.
 
 RFI over mismatch
@@ -504,20 +509,20 @@ before the run. The case at 1 gives the figures of the tree as it stands.
      - As drawn
      - Doubled
    * - Input common mode against VCM, mV
-     - 6.2
-     - 3.7
-     - 2.0
+     - 7.9
+     - 4.8
+     - 2.6
    * - Gain, dB
-     - 39.69
-     - 39.69
-     - 39.69
+     - 39.66
+     - 39.66
+     - 39.66
    * - High-pass corner, Hz
-     - 0.543
-     - 0.543
-     - 0.543
+     - 0.586
+     - 0.587
+     - 0.587
 
 The input_cm row is met in all three cases. A factor of 4 in junction size moves the input node by
-4.1 mV.
+5.3 mV.
 
 OTA headroom at the output peaks
 --------------------------------
@@ -632,7 +637,9 @@ for.
 Open results
 ------------
 
-- rps_pump is missed at tt_hot (crossings-blocks): -31.0 mV against +-20 mV.
-- Over 30 mismatch samples at ss_cold (review-thd), sample 17 gives 8.47 mVpp of input range,
-  below the specification's 10 mVpp, and 19 samples put the input common mode more than 20 mV
-  from VCM. Neither is a row verdict, because both rows are judged at the nominal point.
+- rps_pump is missed at tt_hot (crossings-blocks): -30.6 mV against +-20 mV, with +19.4 mV at tt_cold;
+  three attempts are recorded in the design notes.
+- The run at ten times lower gmin (review-gmin) moves the high-pass corner by 1.40 % at ss_cold,
+  against the 1 % of DR-2.
+- Over 30 mismatch samples at ss_cold (review-thd), 16 samples put the input common mode more than
+  20 mV from VCM. The input_cm row is judged at the nominal point, so this is not a row verdict.

@@ -40,41 +40,43 @@ Each figure is the worst over the named corner. Schematic figures (sch) come fro
 `signoff sim signoff/ishex.toml ac noise thd cmrr rfi channel stab startup seq rps --schematic
 -D core_view=xschem`, with junction areas and estimated wire loads. Extracted figures (ext) come from `signoff run
 signoff/ishex.toml` as `.ci/run` runs it, with the core from its Magic extraction (capacitance only)
-and the other cells from their schematics. CMRR is the worst of 30 mismatch samples at each corner.
+and the other cells from their schematics. CMRR is the worst of 30 mismatch samples at each corner. Both columns
+are runs of revision 39baea4; the revisions after it change documents and the reasons of
+signoff/pending only.
 
 | Figure (bench) | Limit | tt sch | tt ext | ss_cold sch | ss_cold ext | ff_hot sch | ff_hot ext |
 |---|---|---|---|---|---|---|---|
-| Midband gain, dB (ac) | 39.4 to 40.6 | 39.70 | 39.69 | 39.70 | 39.69 | 39.70 | 39.69 |
-| Input noise 0.5 Hz to 5 kHz, uVrms (noise) | at most 5 | 4.26 | 4.30 | 3.94 | 3.98 | 4.70 | 4.73 |
-| Input range at 1 % THD, mVpp (thd) | at least 10 | 14.0 | 14.0 | 13.3 | 13.1 | 15.0 | 15.2 |
-| CMRR at 50 Hz, dB (cmrr) | at least 50 | 79.4 | 72.7 | 82.1 | 75.2 | 79.2 | 72.2 |
-| RFI shift, 80 mV at 100 MHz, mV (rfi: shift_mv) | at most 2 | 0.592 | 0.765 | 0.525 | 0.635 | 0.497 | 0.674 |
-| Simulated pair shift, worse entry, mV (rfi: pair_mv) | none | -0.608 | 0.783 | -0.675 | 0.794 | -0.499 | 0.676 |
-| Predicted pair shift, mV (rfi: predicted_mv) | none | -0.459 | 0.577 | -0.500 | 0.580 | -0.402 | 0.551 |
+| Midband gain, dB (ac) | 39.4 to 40.6 | 39.67 | 39.67 | 39.68 | 39.67 | 39.67 | 39.66 |
+| Input noise 0.5 Hz to 5 kHz, uVrms (noise) | at most 5 | 4.26 | 4.29 | 3.94 | 3.99 | 4.69 | 4.72 |
+| Input range at 1 % THD, mVpp (thd) | at least 10 | 15.1 | 15.1 | 13.8 | 13.6 | 15.8 | 15.9 |
+| CMRR at 50 Hz, dB (cmrr) | at least 50 | 80.9 | 73.6 | 86.2 | 76.2 | 78.4 | 72.6 |
+| RFI shift, 80 mV at 100 MHz, mV (rfi: shift_mv) | at most 2 | 0.593 | 0.766 | 0.525 | 0.636 | 0.500 | 0.675 |
+| Simulated pair shift, worse entry, mV (rfi: pair_mv) | none | -0.608 | 0.784 | -0.675 | 0.795 | -0.501 | 0.677 |
+| Predicted pair shift, mV (rfi: predicted_mv) | none | -0.457 | 0.575 | -0.499 | 0.579 | -0.400 | 0.550 |
 | Electrode switch part, mV (rfi: switch_mv) | none | 0.017 | -0.018 | 0.151 | -0.160 | 0.003 | -0.003 |
 | Pseudo-resistor part, mV (rfi: rps_mv) | none | -0.0010 | 0.0010 | -0.0007 | 0.0007 | -0.0011 | 0.0011 |
-| Mirror mismatch of the two entries, % (rfi: mirror_pct) | none | 0.01 | 0.14 | 0.00 | 0.14 | 0.00 | 0.04 |
-| Test-mode gain error, % (channel) | at most 2 | 0.000 | 0.000 | 0.000 | 0.000 | 0.073 | 0.084 |
-| Power, uW (channel) | at most 90 at tt | 72.1 | 72.1 |  |  |  |  |
-| Gain through the sequencer, dB (channel) | 39.4 to 40.6 | 39.70 | 39.69 | 39.70 | 39.69 | 39.69 | 39.68 |
-| Differential phase margin, normal and S_fs closed, deg (stab) | at least 45 | 81.7 | 81.2 | 84.9 | 84.3 | 80.1 | 79.5 |
-| Common-mode phase margin, deg (stab) | at least 45 | 63.6 | 64.8 | 68.8 | 70.0 | 57.0 | 58.3 |
-| Start-up to settled, ms (startup) | at most 1 | 0.695 | 0.695 | 0.038 | 0.039 | 0.695 | 0.695 |
+| Mirror mismatch of the two entries, % (rfi: mirror_pct) | none | 0.01 | 0.03 | 0.00 | 0.13 | 0.00 | 0.10 |
+| Test-mode gain error, % (channel) | at most 2 | 0.001 | 0.001 | 0.000 | 0.000 | 0.088 | 0.100 |
+| Power, uW (channel) | at most 90 at tt | 78.3 | 78.3 |  |  |  |  |
+| Gain through the sequencer, dB (channel) | 39.4 to 40.6 | 39.67 | 39.67 | 39.68 | 39.67 | 39.66 | 39.66 |
+| Differential phase margin, normal and S_fs closed, deg (stab) | at least 45 | 80.5 | 80.0 | 83.8 | 83.3 | 78.8 | 78.2 |
+| Common-mode phase margin, deg (stab) | at least 45 | 62.7 | 63.7 | 67.9 | 68.9 | 55.9 | 57.1 |
+| Start-up to settled, ms (startup) | at most 1 | 0.695 | 0.695 | 0.032 | 0.031 | 0.695 | 0.695 |
 | High-pass corner, Hz (ac, stretch) | at most 1 at tt | 0.16 | 0.16 |  |  |  |  |
-| OTA input common mode against VCM, mV (ac, project row) | within 20 | 2.8 | 3.2 | -8.8 | -12.8 | 2.7 | 3.7 |
-| Output common-mode peak at 10 and 14 mVpp, mV (thd, project row) | at most 20 | 0.6 | 0.6 | 0.8 | 0.9 | 6.1 | 5.4 |
-| Pseudo-resistor pump at 0.50 +- 0.25 V, mV (rps, project row) | within 20 | 13.0 | 13.0 | -14.7 | -14.7 | -11.9 | -11.9 |
+| OTA input common mode against VCM, mV (ac, project row) | within 20 | 2.8 | 3.2 | -13.2 | -17.1 | 3.7 | 4.8 |
+| Output common-mode peak at 10 and 14 mVpp, mV (thd, project row) | at most 20 | 0.2 | 0.2 | 1.1 | 1.2 | 5.7 | 5.0 |
+| Pseudo-resistor pump at 0.50 +- 0.25 V, mV (rps, project row) | within 20 | 13.2 | 13.2 | -14.6 | -14.6 | -11.6 | -11.6 |
 | Sequencer bench failures, unknown outputs after reset (seq) | 0 | 0, 0 | 0, 0 | | | | |
-| Gain with the drawn core alone judged, dB (ac, core_gain of signoff/ishex_core.toml) | 39.4 to 40.6 | | 39.69 | | 39.69 | | 39.69 |
+| Gain with the drawn core alone judged, dB (ac, core_gain of signoff/ishex_core.toml) | 39.4 to 40.6 | | 39.67 | | 39.67 | | 39.66 |
 
 The rfi shift is the worse of two runs, with the carrier on inp and then on inn, of the magnitude of
 the channel's own shift (pair and switch) plus the magnitude of the pseudo-resistor's part. The
 pseudo-resistor's part is its steady state, found from copies of the string's input-side device
 driven by a slow sine of the carrier amplitude on the string's input node. The predictor (`python3 -m ishex.rfi`, after Fiori and
 Crovetto, Sections II to V) reads the operating point of the pair that it finds by its connections,
-and splits C_T by what puts it on the tail. At tt C_T is 232 fF on the schematic (pair drains 86.8,
+and splits C_T by what puts it on the tail. At tt C_T is 231 fF on the schematic (pair drains 86.2,
 tail cascode 8.5, n-well estimate 131.6 and wiring 5 fF) and 309 fF on the extraction, whose n-well
-and wiring together give 213.8 fF. The predictor gives 74 to 81 % of the simulated pair shift with
+and wiring together give 213.8 fF. The predictor gives 73 to 81 % of the simulated pair shift with
 the same sign. The channel's sign flips between the two columns because the worse entry is inp on
 the schematic and inn on the extraction.
 
@@ -104,7 +106,7 @@ The project needs the `signoff` command (the machine's sign-off tool), ngspice w
 Icarus, xschem, Magic, KLayout, and the sky130A kit under `$PDK_ROOT`. Only a `signoff run` whose
 last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fails is on the
 pending list. The last CI run ended SIGNOFF PASS for signoff/ishex_core.toml and SIGNOFF OPEN for
-signoff/ishex.toml, in 15.6 minutes on 8 cores.
+signoff/ishex.toml, in 14.5 minutes on 8 cores.
 
 Run the main job, the whole channel with its sequencer at the typical corner:
 
