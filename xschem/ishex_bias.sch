@@ -11,14 +11,14 @@ T {rps gate bias replica} -60 230 0 0 0.25 0.25 {}
 T {isolates vbn from the bench pin} -10 -154 0 0 0.18 0.18 {}
 T {cascode, sink vds} 10 -10 0 0 0.18 0.18 {}
 T {iref diode, two sink fingers} -10 138 0 1 0.18 0.18 {}
-T {eight unit fingers, 4.5 uA: its mismatch sets tail against sinks} 310 -292 0 1 0.18 0.18 {}
+T {8 unit fingers, 4.5 uA: matching} 310 -292 0 1 0.18 0.18 {}
 T {same density as the tail cascode} 330 -162 0 0 0.18 0.18 {}
 T {cascode, sink vds} 330 -10 0 0 0.18 0.18 {}
 T {4.5 uA} 330 138 0 0 0.18 0.18 {}
 T {sets the tail source vds} 690 -292 0 1 0.18 0.18 {}
 T {1 uA} 710 138 0 0 0.18 0.18 {}
 T {copies mp2, no start-up loop} 910 -292 0 0 0.18 0.18 {}
-T {vbnc 1.5x wide: cascode headroom at the low peak} 890 138 0 1 0.18 0.18 {}
+T {1.5x wide: cascode headroom} 890 138 0 1 0.18 0.18 {}
 T {0.5 uA} 1210 -292 0 0 0.18 0.18 {}
 T {strong inversion, vcm minuend} 1190 138 0 1 0.18 0.18 {}
 T {weak inversion follower} 1450 -72 0 0 0.18 0.18 {}
