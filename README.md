@@ -41,8 +41,8 @@ Each figure is the worst over the named corner. Schematic figures (sch) come fro
 -D core_view=xschem`, with junction areas and estimated wire loads. Extracted figures (ext) come from `signoff run
 signoff/ishex.toml` as `.ci/run` runs it, with the core from its Magic extraction (capacitance only)
 and the other cells from their schematics. CMRR is the worst of 30 mismatch samples at each corner. Both columns
-are runs of revision 39baea4; the revisions after it change documents and the reasons of
-signoff/pending only.
+are runs of revision 39baea4; the revisions after it change documents, the reasons of
+signoff/pending and two text labels of the bias schematic, whose netlist is unchanged.
 
 | Figure (bench) | Limit | tt sch | tt ext | ss_cold sch | ss_cold ext | ff_hot sch | ff_hot ext |
 |---|---|---|---|---|---|---|---|
