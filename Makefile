@@ -61,7 +61,7 @@ RUNS = build/crossings
 JOBS ?= 2
 SIM = signoff sim -j $(JOBS)
 SUMMARY = python3 crossings/summary.py $(RUNS)
-REVIEW_RUNS = review-thd review-gmin review-electrode review-rfi-mismatch review-leak review-headroom
+REVIEW_RUNS = review-thd review-gmin review-electrode review-rfi-mismatch review-leak review-headroom review-model-convergence
 
 # a missed row makes signoff exit 1, so each run goes through tee and the summary fails on a run without figures
 CPU = /usr/bin/time -a -o $(CURDIR)/$(RUNS)/cpu/$@.txt -f '$@ %U %S %e'
@@ -140,6 +140,12 @@ review-leak: all
 review-headroom: all
 	$(START)
 	$(CPU) $(SIM) --schematic --out $(RUNS)/$@ $(CROSSINGS) headroom --corner tt,ss_cold,ff_hot,$(CROSSING_CORNERS) 2>&1 | tee $(RUNS)/$@.log
+	$(SUMMARY) $@
+
+# the model check's transistor run under its 20 mV carrier, at the rfi bench's tolerances and at tighter ones
+review-model-convergence: all
+	$(START)
+	$(CPU) $(SIM) --out $(RUNS)/$@ $(CROSSINGS) model_converge --corner tt 2>&1 | tee $(RUNS)/$@.log
 	$(SUMMARY) $@
 
 # the drawn core; magic goes on after a script error, so the rule checks for the GDS itself

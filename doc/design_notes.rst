@@ -327,3 +327,46 @@ Once the core is drawn, a bench can no longer open a loop inside it. The CMFB in
 ports of the core (sp, sn) that the channel joins to op and on. The stab bench opens both loops
 between the core's outputs and the rest of the channel, with the extracted core in place, and the
 channel splits into ishex_core and ishex_frame for it.
+
+The model's first operating point
+---------------------------------
+
+The first build of model/ishex_channel.va gave no operating point: every node went to nan within
+the first Newton step. Two expressions had an infinite or undefined derivative at the starting
+point. The output stage raised a negative deviation to a real power (pow of a negative base is nan
+in OpenVAF), and the carrier amplitude at the pseudo-resistor was the square root of a mean square
+that starts at zero. The compression term now squares the deviation before raising it to the knee
+order, and the mean square gets 1e-18 V2 under the root, which is far below any carrier it reads.
+
+The model's switch and pseudo-resistor parts
+--------------------------------------------
+
+The first band runs printed exactly zero for the electrode switch and the pseudo-resistor parts.
+The model reports them as operating-point variables (switch_drop_p, rps_battery_p), and ngspice keeps
+such a variable in a transient only when the deck saves it, so each measure read one stale value.
+The carrier deck now saves them. At tt the model gives -0.012 mV for the switch under the 80 mV
+carrier at 100 MHz, where the rfi bench gives +0.017 mV, and 0.106 mV of battery at 5.0 mV of
+carrier on each string, where the rfi bench's probes give 0.099 mV at 4.8 mV.
+
+A slip that the band figure does not catch
+------------------------------------------
+
+The first candidate for the circuit fault aimed at rfi_band tied the pair's wells to vdd, in the
+schematic and in the layout. The block runs then give C_T = 545 fF and gmbs/gm = 0.19, and the
+model's shift rises from 0.89 to 1.48 mV at tt with its sign reversed, because the body term
+(gmbs times the two C_gs) outweighs g_m C_T. That stays within the 2 mV row, so rfi_band alone does
+not catch this slip at tt. The other corners were not run with it. The planted fault is instead the
+xp gate capacitor wired to xn, which leaves the two C_gs at 1.21 and 5.42 pF and gives 9.1 mV at tt
+(model bench on a patched copy).
+
+Noise at ff_hot on the model
+----------------------------
+
+The model gives 5.06 uVrms from 0.5 Hz to 5 kHz at ff_hot, against 4.72 uVrms from .noise on the
+transistors, and agrees within 1.5 % at tt and ss_cold. The difference lies at the lowest
+frequencies, where the model's density is 1.9 times that of the transistors at 0.5 Hz and 7 % higher
+at 10 Hz. The model gives thermal noise to the whole conductance that sets the high-pass corner, while ngspice's BSIM4
+junctions make no noise, and at ff_hot the reset switch's junction at the input node carries a
+large share of that conductance. The hand estimate of that junction's noise (1.8 uVrms) added in
+quadrature to 4.72 uVrms gives 5.05 uVrms, so the model supports the estimate. The noise row is
+judged on .noise and stays listed as not covering the junction.

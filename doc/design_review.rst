@@ -4,8 +4,7 @@ Design review
 The plan of the channel was reviewed before design work by reading and hand calculation, and a
 second reading of the plan and the specification added four cases (R2-1 to R2-4). A review of the
 first whole channel, run at tt, added five more (R3-1 to R3-5). Each row gives
-the failing case, its severity, the fix, and the run that covers it. A run marked "not run yet"
-belongs to a part that is not built; signoff/pending lists it.
+the failing case, its severity, the fix, and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -44,8 +43,10 @@ belongs to a part that is not built; signoff/pending lists it.
        bench passes.
      - blocks test_gain on silicon
      - Every switch control and both state bits come straight from their own flip-flops.
-     - seq bench on the RTL; the check of the synthesised netlist that each control port is driven
-       by a flip-flop, and the seq bench on that netlist, are not run yet.
+     - seq bench on the RTL. The flow bench traces every control port of the synthesised and of the
+       routed netlist to a flip-flop of its own (flow_ports, flow_ports_routed) and runs the seq
+       benches on both netlists in Icarus (gate_seq, gate_reset and their routed rows). The planted
+       fault tests/faults/fs_decoded.patch decodes S_fs and fails flow_ports.
    * - DR-5
      - With VCM at 0.45 V the sink and its cascode lose saturation at the negative output peak at
        70 C.
@@ -113,15 +114,18 @@ belongs to a part that is not built; signoff/pending lists it.
      - blocks rfi_shift as a check
      - shift_mv is the magnitude of the channel's own shift (pair and switch) plus the magnitude of
        the pseudo-resistor's part.
-     - tests/test_measure.py (a known negative shift, parts of either sign); rfi at every corner. The
-       model's shift_max_mv, the largest such magnitude over frequency, is not built yet.
+     - tests/test_measure.py (a known negative shift, parts of either sign); rfi at every corner; the
+       model bench's shift_max_mv, the largest such magnitude from 10 MHz to 1 GHz (rfi_band), with
+       tests/test_model.py picking the worst in both orders.
    * - R2-3
      - A model with only the input pair cannot show the electrode switch and pseudo-resistor
        rectifying from 10 MHz to 1 GHz.
      - blocks rfi_band
-     - The Verilog-A model is to carry S_el and the pseudo-resistor's rectification, with parameters
-       from block runs at the same corner.
-     - Not built yet; the rule stands in the model's pending entry.
+     - The Verilog-A model carries S_el (on-resistance against channel voltage) and the
+       pseudo-resistor's input-side device (averaged over the carrier, behind the 100 kohm and
+       200 fF feed) beside the pair, with parameters from block runs at the same corner.
+     - model bench at every corner (rfi_band, each part printed at each frequency); model_check at
+       every corner (model_agree).
    * - R2-4
      - A test request raised during the 16-cycle entry to normal operation was lost, and the tester
        waited for code 1 forever.
