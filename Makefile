@@ -142,6 +142,28 @@ review-headroom: all
 	$(CPU) $(SIM) --schematic --out $(RUNS)/$@ $(CROSSINGS) headroom --corner tt,ss_cold,ff_hot,$(CROSSING_CORNERS) 2>&1 | tee $(RUNS)/$@.log
 	$(SUMMARY) $@
 
+# rfi with the carrier at other frequencies (MHz) in copies of the deck, and at 100 MHz in the deck
+# itself; about 3.5 CPU hours, so outside-ci leaves it out
+RFI_BAND = 1000 300 30 10
+RFI_BAND_CORNERS ?= tt
+
+.PHONY: review-rfi-band
+
+review-rfi-band: all $(RFI_BAND:%=$(RUNS)/decks/rfi_band_%.sp)
+	$(START)
+	$(CPU) $(SIM) --out $(RUNS)/$@ $(CROSSINGS) $(RFI_BAND:%=rfi_band_%) rfi --corner $(RFI_BAND_CORNERS) 2>&1 | tee $(RUNS)/$@.log
+	$(SUMMARY) $@
+
+# the time step is a 40th of the carrier period and the largest step a 20th, as at 100 MHz. Every
+# window lasts a multiple of 0.1 us, so it holds whole periods only for a multiple of 10 MHz.
+$(RUNS)/decks/rfi_band_%.sp: benches/rfi.sp
+	@mkdir -p $(@D)
+	@test $$(( $* % 10 )) = 0 || { echo "rfi_band_$*: the carrier must be a multiple of 10 MHz"; exit 1; }
+	@test "$$(grep -c '100meg' $<)" = 7 || { echo "$<: not the seven mentions of 100meg to move"; exit 1; }
+	@test "$$(grep -cx '  tran 0.25n 40u 0 0.5n' $<)" = 1 || { echo "$<: no single line '  tran 0.25n 40u 0 0.5n' to scale"; exit 1; }
+	sed -e 's/100meg/$*meg/g' -e '1s/100 MHz/$* MHz/' \
+	    -e "s|^  tran 0.25n 40u 0 0.5n$$|  tran $$(awk 'BEGIN { print 25 / $* }')n 40u 0 $$(awk 'BEGIN { print 50 / $* }')n|" $< > $@
+
 # the model check's transistor run under its 20 mV carrier, at the rfi bench's tolerances and at tighter ones
 review-model-convergence: all
 	$(START)

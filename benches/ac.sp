@@ -14,6 +14,8 @@ vsp elp elc dc 0 ac 0.5
 vsn eln elc dc 0 ac -0.5
 
 .control
+set wr_singlescale
+set wr_vecnames
 op
 let xcm = (v(xdut.xp) + v(xdut.xn))/2
 let xcm_mv = (xcm - v(xdut.vcm))*1000
@@ -24,6 +26,7 @@ echo "ocm_mv = $&ocm_mv"
 
 ac dec 20 10m 10meg
 let gdb = vdb(outp, outn)
+wrdata ac_gain.txt gdb
 meas ac gain_db find gdb at=1k
 let g3 = gain_db - 3
 meas ac fhp when gdb=$&g3 rise=1

@@ -27,16 +27,22 @@ STEPS_PER_PERIOD = 40
 SWITCH_SWING = 0.1
 PROBE_STEPS = 13
 
-# the rfi bench's tolerances, where its two mirror-image entries agree, and a tighter set that
-# shows the small shift under the check carrier is converged
-RFI_TOLERANCES = ("reltol=1e-5 vntol=1e-3 abstol=1e-10", "0.25n 40u 0 0.5n")
-TIGHT_TOLERANCES = ("reltol=1e-6 vntol=1e-4 abstol=1e-11", "0.1n 40u 0 0.2n")
+# operating point, transient and steps. The rfi bench's tolerances, where its two mirror-image
+# entries agree under 80 mV, leave the sixteen times smaller shift under the check carrier 18 % high
+# at tt, so the check's transient runs ten times tighter; a further ten times and smaller steps move
+# it by under 1 %. The operating point keeps the rfi bench's tolerances, because the pseudo-resistor
+# gate nodes near 1e17 ohm keep it from converging under tighter ones at ss_cold.
+RFI = "reltol=1e-5 vntol=1e-3 abstol=1e-10"
+RFI_TOLERANCES = (RFI, RFI, "0.25n 40u 0 0.5n")
+CHECK_TOLERANCES = (RFI, "reltol=1e-6 vntol=1e-4 abstol=1e-11", "0.25n 40u 0 0.5n")
+TIGHT_TOLERANCES = (RFI, "reltol=1e-7 vntol=1e-5 abstol=1e-12", "0.1n 40u 0 0.2n")
 
 
 class Corner:
     def __init__(self):
-        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VDD")
-                   if not os.environ.get(name)]
+        # signoff's start-up file sets ngspice's compatibility mode, which the kit's models need
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VDD",
+                                     "SPICE_USERINIT_DIR") if not os.environ.get(name)]
         if missing:
             raise SystemExit(f"model: {' '.join(missing)} not set; the bench runs under signoff")
         self.run = Path(os.environ["SIGNOFF_DIR"])
@@ -47,7 +53,8 @@ class Corner:
 
 
 def ngspice(corner, name, title, body, includes, osdi=None):
-    """Write a deck into the run folder, run it on one thread, and return its log's values."""
+    """Write a deck into the run folder, run it, and return its log's values. ngspice reads signoff's
+    start-up file (one thread, its compatibility mode), which the environment points to."""
     lines = [title]
     if osdi:
         lines += [".control", f"pre_osdi {osdi}", ".endc"]
@@ -56,6 +63,7 @@ def ngspice(corner, name, title, body, includes, osdi=None):
     deck.write_text("\n".join(lines) + "\n" + body.replace("%root%", str(ROOT)))
     log = corner.run / f"{name}.log"
     result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=corner.run,
+                            env={**os.environ, "OMP_NUM_THREADS": "1"},
                             stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace") if log.exists() else ""
     failures = [line for line in text.splitlines()
@@ -175,7 +183,8 @@ def blocks(corner):
                                  high=center + SWITCH_SWING, devices="\n".join(devices),
                                  carrier=CHECK_FREQUENCY, gate_n=gates["n"], gate_p=gates["p"]),
                             [corner.header, corner.netlist])
-    switch = {"v_el": center}
+    switch = {"v_el": center, "c_pin": model.junction_capacitance(corner.run, "pin"),
+              "c_plate": model.junction_capacitance(corner.run, "plate")}
     for kind in ("n", "p"):
         sweep = spice.read_wrdata(corner.run / f"switch_{kind}.txt")
         fit = model.fit_conductance(sweep["v-sweep"], sweep["conductance"], center)
@@ -185,6 +194,9 @@ def blocks(corner):
         network = model.gate_network(ratio, c_channel, CHECK_FREQUENCY)
         switch.update({f"c_gate_{kind}": c_channel, f"c_ground_{kind}": network["c_ground"],
                        f"r_drive_{kind}": network["r_drive"]})
+
+    cell_sweep = spice.read_wrdata(corner.run / "switch.txt")
+    switch_ohm = float(np.interp(center, cell_sweep["v-sweep"], cell_sweep["resistance"]))
 
     tokens, gate = subckt_device(corner.netlist, "ishex_pseudores", "a")
     nodes = {"a": "qa", gate: "qg"}
@@ -225,7 +237,7 @@ def blocks(corner):
     beta = cu / (cin + 2 * cu + c_x + c_xx + pair["c_gs1"])
     card["c_out"] = max(pair["gm"] * beta / (2 * math.pi * f_lp) - cu * (1 - beta), 1e-15)
     targets = {"gain_db": gain_db, "f_hp_hz": f_hp, "f_lp_khz": f_lp / 1e3, "noise": noise_terms,
-               "vn_uvrms": values["vn_uvrms"], "gm": pair["gm"], "gp": pair["gp"]}
+               "vn_uvrms": values["vn_uvrms"], "gm": pair["gm"], "gp": pair["gp"], "switch_ohm": switch_ohm}
     return card, targets
 
 
@@ -304,6 +316,8 @@ def print_card(card, targets, final):
     for key in ("gain_db", "f_hp_hz", "f_lp_khz", "vn_uvrms"):
         print(f"block_{key} = {targets[key]:.6g}")
     print(f"block_gp_per_v = {targets['gp']:.6g}")
+    print(f"block_switch_ohm = {targets['switch_ohm']:.6g}")
+    print(f"model_switch_ohm = {1 / (card['g_n'] + card['g_p']):.6g}")
     for key, value in card.items():
         print(f"param_{key} = {value:.6g}")
     print("figures of the Verilog-A model:")
@@ -342,7 +356,7 @@ def run_model():
     return 0
 
 
-def transistor_carrier(corner, tolerances=RFI_TOLERANCES, name="check_transistors"):
+def transistor_carrier(corner, tolerances=CHECK_TOLERANCES, name="check_transistors"):
     """The transistors under the check carrier on inp: the channel's shift and the
     pseudo-resistors' part, as the rfi bench finds them."""
     tokens, gate = subckt_device(corner.netlist, "ishex_pseudores", "a")
@@ -354,10 +368,26 @@ def transistor_carrier(corner, tolerances=RFI_TOLERANCES, name="check_transistor
             probes.append(" ".join([f"{tokens[0]}_{side}_{step}"] + [nodes.get(node, node) for node in tokens[1:5]]
                                    + tokens[5:]))
             probes.append(f"vq_{side}_{step} qi_{side}_{step} 0 0")
+    # ngspice takes the file name in lower case, so it is given as such, relative to the run folder
+    nodes = corner.run / f"{name.lower()}_nodes.txt"
+    point = ngspice(corner, f"{name}_op", "ishex model check: transistors at the operating point",
+                    fill(block("transistor_op.sp"), options=tolerances[0], nodes=nodes.name),
+                    channel_includes(corner))
+
+    # the channel's own nodes only: the fixture's are held by its sources
+    held = [line for line in nodes.read_text().splitlines() if line.lower().startswith(".ic v(xdut.")]
+    if not held:
+        raise ValueError(f"{nodes.name} holds no node of the channel")
+    initial = corner.run / f"{name}_initial.spice"
+    initial.write_text("\n".join(held) + "\n")
+
     values = ngspice(corner, name, "ishex model check: transistors under the carrier",
                      fill(block("transistor_carrier.sp"), amplitude=CHECK_CARRIER, frequency=CHECK_FREQUENCY,
-                          probes="\n".join(probes), options=tolerances[0], tran=tolerances[1]),
+                          probes="\n".join(probes), initial=str(initial), options=tolerances[1],
+                          tran=tolerances[2], gain=point["gain_signed"], gate=point["rps_gate"],
+                          level_p=point["rps_level_p"], level_n=point["rps_level_n"]),
                      channel_includes(corner))
+    values.update(point)
     offsets = []
     for side in ("p", "n"):
         levels = [values[f"rps_inner_{side}_{step}"] for step in range(PROBE_STEPS)]
@@ -390,17 +420,18 @@ def run_check():
 
 
 def run_convergence():
-    """The check's transistor run at the rfi bench's tolerances and at tighter ones."""
+    """The check's transistor run at the rfi bench's tolerances, at its own and at tighter ones."""
     corner = Corner()
     shifts = {}
-    for label, tolerances in (("rfi", RFI_TOLERANCES), ("tight", TIGHT_TOLERANCES)):
+    for label, tolerances in (("rfi", RFI_TOLERANCES), ("check", CHECK_TOLERANCES), ("tight", TIGHT_TOLERANCES)):
         values, rps = transistor_carrier(corner, tolerances, f"converge_{label}")
         shifts[label] = model.band_shift(values["channel_mv"], rps)
         print(f"{label}_tolerances: {tolerances[0]}, tran {tolerances[1]}")
         print(f"{label}_channel_mv = {values['channel_mv']:.6g}")
         print(f"{label}_rps_mv = {rps:.6g}")
         print(f"{label}_shift_mv = {shifts[label]:.6g}")
-    print(f"convergence_pct = {model.relative_error_percent(shifts['rfi'], shifts['tight']):.6g}")
+    print(f"rfi_against_tight_pct = {model.relative_error_percent(shifts['rfi'], shifts['tight']):.6g}")
+    print(f"convergence_pct = {model.relative_error_percent(shifts['check'], shifts['tight']):.6g}")
     return 0
 
 

@@ -14,6 +14,8 @@ vsig elp elc dc 0 ac 1
 vsn eln elc 0
 
 .control
+set wr_singlescale
+set wr_vecnames
 op
 let xcm_mv = ((v(xdut.xp) + v(xdut.xn))/2 - v(xdut.vcm))*1000
 echo "xcm_mv = $&xcm_mv"
@@ -26,5 +28,10 @@ let vn_uvrms = inoise_total*1e6
 let on_uvrms = onoise_total*1e6
 echo "vn_uvrms = $&vn_uvrms"
 echo "onoise_uvrms = $&on_uvrms"
+
+* the density at 20 points a decade for the datasheet's curve
+noise v(outp, outn) vsig dec 20 0.5 5k
+setplot noise3
+wrdata noise_density.txt inoise_spectrum
 .endc
 .end

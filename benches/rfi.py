@@ -6,8 +6,6 @@ from pathlib import Path
 
 from ishex import measure, rfi, spice
 
-CARRIER_HZ = 100e6
-WINDOW = (35.05e-6, 35.95e-6)
 GATES = ("xdut.xp", "xdut.xn")
 ENTRIES = ("p", "n")
 
@@ -31,6 +29,8 @@ def main() -> int:
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     values = spice.read_values(run / "run.log")
     gain = values["gain_signed"]
+    carrier_hz = values["carrier_hz"]
+    window = (values["window_start"], values["window_stop"])
 
     # an extracted core brings no diodes, and then show d writes no table
     elements = spice.read_listing(run / "listing.txt")
@@ -42,7 +42,7 @@ def main() -> int:
         # the switch's dc sits ahead of the gain; on the negative input it counts against the difference
         switch = values[f"sel_{entry}"] * (1 if entry == "p" else -1)
         rps, battery_p, battery_n = rps_part(values, entry, gain)
-        pair, figures = rfi.run(run, GATES, CARRIER_HZ, WINDOW, shows, "listing.txt",
+        pair, figures = rfi.run(run, GATES, carrier_hz, window, shows, "listing.txt",
                                 f"carrier_{entry}.txt", columns=["xp", "xn"])
         shifts[entry] = measure.rfi_shift(channel, rps)
         parts[entry] = dict(pair_mv=channel - switch, switch_mv=switch, rps_mv=rps,

@@ -65,6 +65,15 @@ vqg qg 0 0
 .control
 set wr_singlescale
 set wr_vecnames
+
+* the carrier and the predictor's window within the 1 us of the gates, as the post step reads them
+let carrier_hz = 100meg
+let window_start = 35.05u
+let window_stop = 35.95u
+echo "carrier_hz = $&carrier_hz"
+echo "window_start = $&window_start"
+echo "window_stop = $&window_stop"
+
 op
 let xcm_mv = ((v(xdut.xp) + v(xdut.xn))/2 - v(xdut.vcm))*1000
 echo "xcm_mv = $&xcm_mv"

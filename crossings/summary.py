@@ -23,6 +23,10 @@ FIGURES = {
                  "load_margin_mv", "load_vds_ut", "load_cascode_margin_mv", "load_cascode_vds_ut"],
 }
 FIGURES["rfi_electrode_high"] = FIGURES["rfi_electrode_low"] = FIGURES["rfi"]
+BAND = ["rfi_band_10", "rfi_band_30", "rfi", "rfi_band_300", "rfi_band_1000"]
+FIGURES.update({bench: FIGURES["rfi"] for bench in BAND})
+FIGURES["model_converge"] = ["rfi_shift_mv", "check_shift_mv", "tight_shift_mv", "rfi_against_tight_pct",
+                              "convergence_pct"]
 
 # signoff's words for a run or a row that gave nothing
 FAILED = re.compile(r"failed|exited with|not measured|no value|error", re.IGNORECASE)
@@ -43,7 +47,7 @@ class Section:
         base = self.folder / subfolder / "spec" / bench
         for run in sorted(base.glob("*/")) if base.is_dir() else []:
             values = {}
-            for log in ("run.log", "post.log"):
+            for log in ("run.log", "post.log", "command.log"):
                 if (run / log).exists():
                     values.update(spice.read_values(run / log))
             match = SAMPLE.match(run.name)
@@ -162,7 +166,10 @@ SECTIONS = {
                          ["rfi_electrode_high", "rfi_electrode_low"]),
     "review-rfi-mismatch": ("rfi over mismatch samples", ["rfi"]),
     "review-leak": ("ac at ff_hot with the junctions of Mreset_x scaled", review_leak),
+    "review-rfi-band": ("rfi with the carrier at 10, 30, 100, 300 and 1000 MHz", BAND),
     "review-headroom": ("OTA dc headroom with each output 0.25 V from its operating point", ["headroom"]),
+    "review-model-convergence": ("the model check's transistor run at the rfi bench's, its own and tighter tolerances",
+                                 ["model_converge"]),
 }
 
 

@@ -370,3 +370,28 @@ junctions make no noise, and at ff_hot the reset switch's junction at the input 
 large share of that conductance. The hand estimate of that junction's noise (1.8 uVrms) added in
 quadrature to 4.72 uVrms gives 5.05 uVrms, so the model supports the estimate. The noise row is
 judged on .noise and stays listed as not covering the junction.
+
+The model check's carrier is too small for the rfi tolerances
+-------------------------------------------------------------
+
+Under the 20 mV check carrier the shift is about a sixteenth of that under 80 mV, 0.047 mV at tt.
+At the rfi bench's tolerances (reltol 1e-5, vntol 1e-3, abstol 1e-10) the transistors gave
+0.0557 mV, 18 % above the figure at reltol 1e-6 and vntol 1e-4, which moved by under 1 % at reltol
+1e-7 with half the time step (make review-model-convergence). reltol 1e-6 with the loose absolute
+tolerances gave 0.0432 mV, so vntol matters as much. Under the tighter set the operating point no
+longer converges at ss_cold, where the pseudo-resistor gate nodes sit near 1e17 ohm, and ngspice
+falls back to a pseudo-transient that gave the shift with its sign reversed. The check now finds the
+operating point in a deck of its own at the rfi bench's tolerances, writes its node voltages
+(wrnodev), and starts the carrier transient under the tighter set from them as initial conditions.
+At tt that gives the same shift as the tighter set alone (0.04677 against 0.04679 mV).
+
+The model bench's own start-up file
+-----------------------------------
+
+For a while the model bench wrote a start-up file of its own into its run folder, to hold ngspice
+to one thread. ngspice then read it in place of signoff's, which also sets the compatibility mode
+for the kit's models (ngbehavior=hsa). On the schematic core the block runs then found another
+operating point (pseudo-resistor gate 0.581 V against 0.645 V, input common mode 20 mV above VCM),
+and the high-pass corner of the fit came out twelve times too high. The file is gone, the bench
+refuses to run without signoff's SPICE_USERINIT_DIR, and ngspice gets OMP_NUM_THREADS=1 from the
+environment.

@@ -406,7 +406,14 @@ The gain does not move. The high-pass corner moves by 1.4 % at ss_cold, against 
 asks for, and the input common mode by 0.9 mV, so gmin does not set the input node. The gain,
 hp_corner and input_cm rows are met at both values. A one-off rfi run at ss_cold with the whole
 configuration at gmin = 1e-17 (schematic core) converged and gave 0.524 mV against 0.525 mV at
-1e-16, so the configuration can move to 1e-17 and this check to 1e-18; that is not done yet.
+1e-16, so the configuration could move to 1e-17 with this check at 1e-18.
+
+That step was run with the ac bench alone (signoff sim on two copies of signoff/ishex.toml with gmin
+= 1e-17 and 1e-18, extracted core, revision d82cd61, not kept as a make target). The gain did not
+move. The high-pass corner moved by 0.01 % at tt, 0.00 % at ff_hot and **-2.65 %** at ss_cold
+(0.02911 to 0.02834 Hz), and the input common mode at ss_cold by 2.0 mV (-18.0 and -15.9 mV). The
+change at ss_cold grows as gmin falls, so it is not gmin shunting the pseudo-resistor, whose
+conductance there is about 4e-14 S. The configuration stays at 1e-16.
 
 RFI with the electrode dc at the ends of its range
 --------------------------------------------------

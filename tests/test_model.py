@@ -241,3 +241,17 @@ def test_dynamic_range():
     assert model.dynamic_range_db(20 * 2 * math.sqrt(2), 10.0) == pytest.approx(66.0206, rel=1e-5)
     with pytest.raises(ValueError):
         model.dynamic_range_db(14.0, 0.0)
+
+
+def test_junction_capacitance_of_the_case():
+    elements = spice.read_listing(CASE / "listing.txt")
+    bound = {}
+    for table in spice.read_show(CASE / "show_m.txt").values():
+        bound.update(spice.bind_show(table, elements))
+    drains = sum(bound[element.name]["values"]["capbd"] for element in elements
+                 if element.kind == "m" and element.nodes[0] == "dp")
+    found = model.junction_capacitance(CASE, "dp", "listing.txt", "show_m.txt")
+    assert found == pytest.approx(drains) and found > 0
+    assert model.junction_capacitance(CASE, "nothing", "listing.txt", "show_m.txt") == 0
+    with pytest.raises(FileNotFoundError):
+        model.junction_capacitance(CASE, "dp", "listing.txt", "missing.txt")

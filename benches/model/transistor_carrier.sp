@@ -1,6 +1,9 @@
-* the whole channel under a carrier on inp through 50 ohm
+* the whole channel under a carrier on inp through 50 ohm, starting from the operating point of the
+* op deck: its node voltages hold the channel's nodes while the transient's own operating point is
+* found, because tighter tolerances keep that one from converging at ss_cold
 xdut vdd 0 inp inn vref_e iref vtest outp outn el sh fs tp ishex_channel
 .include %root%/benches/fixture.spice
+.include %initial%
 .options %options%
 
 vel el 0 {vdd}
@@ -20,20 +23,6 @@ vqg qg 0 0
 
 .save v(outp) v(outn) v(inp) v(xdut.xframe.ep) v(xdut.xframe.xpq) v(xdut.xframe.xnq) v(xdut.xframe.vgrps)
 .control
-op
-let vg = v(xdut.xframe.vgrps)
-let level_p = v(xdut.xframe.xpq)
-let level_n = v(xdut.xframe.xnq)
-echo "rps_level_p = $&level_p"
-echo "rps_level_n = $&level_n"
-set gate = "$&vg"
-set level_p = "$&level_p"
-set level_n = "$&level_n"
-ac lin 1 1k 1k
-let gain = real(v(outp, outn))
-echo "gain_signed = $&gain"
-set gain = "$&gain"
-
 tran %tran%
 let vd = v(outp) - v(outn)
 meas tran vd_before avg vd from=5u to=10u
@@ -43,21 +32,21 @@ meas tran sel_before avg sel from=5u to=10u
 meas tran sel_after avg sel from=30u to=40u
 meas tran qp_pp pp v(xdut.xframe.xpq) from=30u to=40u
 meas tran qn_pp pp v(xdut.xframe.xnq) from=30u to=40u
-let channel = 1000*(vd_after - vd_before)/$gain
+let channel = 1000*(vd_after - vd_before)/%gain%
 let switch = 1000*(sel_after - sel_before)
 echo "channel_mv = $&channel"
 echo "switch_mv = $&switch"
 
 * each probe's mean current over one period of a 10 Hz copy of its string's carrier
 alter @vrfp[sin] = [ 0 0 100meg 10u ]
-alter vqg dc = $gate
+alter vqg dc = %gate%
 let amplitude_p = qp_pp/2
 let amplitude_n = qn_pp/2
-alter @vqa_p[sin] = [ $level_p $&amplitude_p 10 0 ]
-alter @vqa_n[sin] = [ $level_n $&amplitude_n 10 0 ]
+alter @vqa_p[sin] = [ %level_p% $&amplitude_p 10 0 ]
+alter @vqa_n[sin] = [ %level_n% $&amplitude_n 10 0 ]
 foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12
-  let inner_p = $level_p + (0.05*$step - 0.05)*amplitude_p
-  let inner_n = $level_n + (0.05*$step - 0.05)*amplitude_n
+  let inner_p = %level_p% + (0.05*$step - 0.05)*amplitude_p
+  let inner_n = %level_n% + (0.05*$step - 0.05)*amplitude_n
   alter vq_p_{$step} dc = $&inner_p
   alter vq_n_{$step} dc = $&inner_n
   echo "rps_inner_p_{$step} = $&inner_p"

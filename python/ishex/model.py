@@ -200,6 +200,24 @@ def channel_gate_capacitance(directory, gate, channel, listing="switch_listing.t
     return total
 
 
+def junction_capacitance(directory, net, listing="switch_listing.txt", show="switch_show.txt"):
+    """Drain and source junction capacitance of every MOS device on net."""
+    elements = spice.read_listing(directory / listing)
+    bound = {}
+    for table in spice.read_show(directory / show).values():
+        bound.update(spice.bind_show(table, elements))
+    total = 0.0
+    for element in elements:
+        if element.kind != "m":
+            continue
+        for index, key in ((0, "capbd"), (2, "capbs")):
+            if element.nodes[index] == net:
+                value = bound.get(element.name, {}).get("values", {}).get(key, math.nan)
+                _finite(f"{key} of {element.name}", value)
+                total += value
+    return total
+
+
 def fit_rps_element(inner, inner_current, outer, outer_current, level, temperature_c):
     """Specific current and slope factor of the input-side device,
     I = i_rps exp((v_a - level) / (n U_T)) (1 - exp(-(v_a - v_i) / U_T)).
