@@ -426,7 +426,7 @@ def run_convergence():
     for label, tolerances in (("rfi", RFI_TOLERANCES), ("check", CHECK_TOLERANCES), ("tight", TIGHT_TOLERANCES)):
         values, rps = transistor_carrier(corner, tolerances, f"converge_{label}")
         shifts[label] = model.band_shift(values["channel_mv"], rps)
-        print(f"{label}_tolerances: {tolerances[0]}, tran {tolerances[1]}")
+        print(f"{label} tolerances: operating point {tolerances[0]}, transient {tolerances[1]}, tran {tolerances[2]}")
         print(f"{label}_channel_mv = {values['channel_mv']:.6g}")
         print(f"{label}_rps_mv = {rps:.6g}")
         print(f"{label}_shift_mv = {shifts[label]:.6g}")

@@ -16,7 +16,7 @@ revision 37ef26e, before that change, and was not run again.
 Running
 -------
 
-``make outside-ci`` runs every target below and then prints all the tables. Each target also runs
+``make outside-ci`` runs every target below except review-rfi-band and then prints all the tables. Each target also runs
 alone and prints its own table, and ``make outside-ci-summary`` prints the tables again from
 build/crossings. ``JOBS`` sets the number of ngspice runs in parallel (2 by default), and every
 ngspice run uses one thread. A missed row does not stop a target, because its verdict is printed
@@ -25,7 +25,8 @@ under the table. A run that gives no figure makes the target fail.
 The runs use crossings/ishex_crossings.toml. It includes signoff/ishex.toml, so it has the same
 benches, cells, [spice] options and rows, and signoff judges every row at the added corners. It adds
 the corners below, the headroom bench, two copies of the rfi deck with the electrode dc moved, and
-a row for each copy with the specification's 2 mV limit.
+a row for each copy with the specification's 2 mV limit, four copies with the carrier at other
+frequencies, and the model bench's converge mode.
 
 .. list-table:: Added corners
    :header-rows: 1
@@ -641,12 +642,97 @@ widened, see the design notes under "Output common mode over mismatch"). At 70 C
 cascode on the side of the low peak together keep 9.8 to 11.5 U_T, against the 8 U_T that DR-5 asks
 for.
 
+RFI against carrier frequency
+-----------------------------
+
+Target review-rfi-band, rfi bench at tt with the carrier at 10, 30, 300 and 1000 MHz in copies of
+the deck (build/crossings/decks/rfi_band_*.sp, each with 40 time steps a carrier period and whole
+periods in every window), beside the deck itself at 100 MHz. No row binds these runs, and
+``make outside-ci`` leaves the target out, because the 1000 MHz run alone costs about 140 CPU
+minutes. Each figure is the worse of the two entries, signed as the post step prints it. The runs
+were made on the working tree of revision bcd107e, whose netlists are those of 39baea4, with the
+extracted core. The 1000 MHz point was not run to its end: the target's run of it was stopped, and a run of that deck alone had not finished when this table was written.
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Carrier
+     - shift_mv
+     - pair_mv
+     - switch_mv
+     - rps_mv
+   * - 10 MHz
+     - 0.694
+     - -0.627
+     - -0.0005
+     - -0.067
+   * - 30 MHz
+     - 0.803
+     - -0.793
+     - 0.0008
+     - -0.011
+   * - 100 MHz
+     - 0.766
+     - 0.784
+     - -0.018
+     - 0.0010
+   * - 300 MHz
+     - 0.564
+     - 0.677
+     - -0.113
+     - 0.0001
+   * - 1000 MHz
+     - not run
+     - not run
+     - not run
+     - not run
+
+The two entries agree within 0.6 % at every frequency, and the means over 25 to 30 us and 30 to
+40 us agree within 0.5 uV, so the shift has settled. The pseudo-resistor's part grows towards the
+8 MHz corner of the RC ahead of each string, and the electrode switch takes a growing share off the
+pair's part above 100 MHz.
+
+Convergence of the model check
+------------------------------
+
+Target review-model-convergence, model bench in its converge mode at tt (extracted core). It runs
+the model check's transistor deck under the 20 mV, 100 MHz carrier on inp three times, each from the
+operating point found at the rfi bench's tolerances: with the transient at those tolerances, at the
+check's own (reltol 1e-6, vntol 1e-4, abstol 1e-11), and ten times tighter again with a 0.1 ns step.
+
+.. list-table:: Transistor shift under 20 mV at 100 MHz, tt, revision 0e0084d
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Transient tolerances
+     - Channel, mV
+     - Shift, mV
+     - Against the tightest
+   * - rfi bench (reltol 1e-5, vntol 1e-3, abstol 1e-10, 0.25 ns)
+     - -0.05561
+     - 0.05567
+     - +17.9 %
+   * - model check (reltol 1e-6, vntol 1e-4, abstol 1e-11, 0.25 ns)
+     - -0.04671
+     - 0.04677
+     - -0.94 %
+   * - tightest (reltol 1e-7, vntol 1e-5, abstol 1e-12, 0.1 ns)
+     - -0.04715
+     - 0.04721
+     -
+
+At the rfi bench's tolerances the small shift under the check carrier is 18 % high, which would
+have read as agreement with the model (0.0537 mV at tt). The check's own tolerances are within 1 %
+of the tightest run, so model_check compares the model with a converged figure. The design notes
+("The model check's carrier is too small for the rfi tolerances") record the trials between.
+
 Open results
 ------------
 
 - rps_pump is missed at tt_hot (crossings-blocks): -30.6 mV against +-20 mV, with +19.4 mV at tt_cold;
   three attempts are recorded in the design notes.
 - The run at ten times lower gmin (review-gmin) moves the high-pass corner by 1.40 % at ss_cold,
-  against the 1 % of DR-2.
+  against the 1 % of DR-2, and the step from 1e-17 to 1e-18 moves it by 2.65 %.
 - Over 30 mismatch samples at ss_cold (review-thd), 16 samples put the input common mode more than
   20 mV from VCM. The input_cm row is judged at the nominal point, so this is not a row verdict.

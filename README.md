@@ -37,54 +37,95 @@ with no error, and LVS matches the schematic (`signoff run signoff/ishex_core.to
 ## Results
 
 Each figure is the worst over the named corner. Schematic figures (sch) come from
-`signoff sim signoff/ishex.toml ac noise thd cmrr rfi channel stab startup seq rps --schematic
--D core_view=xschem`, with junction areas and estimated wire loads. Extracted figures (ext) come from `signoff run
-signoff/ishex.toml` as `.ci/run` runs it, with the core from its Magic extraction (capacitance only)
-and the other cells from their schematics. CMRR is the worst of 30 mismatch samples at each corner. Both columns
-are runs of revision 39baea4; the revisions after it change documents, the reasons of
-signoff/pending and two text labels of the bias schematic, whose netlist is unchanged.
+`signoff sim signoff/ishex.toml --schematic -D core_view=xschem` with every bench except seq and
+flow, with junction areas and estimated wire loads. Extracted figures (ext) come from
+`signoff run signoff/ishex.toml` as `.ci/run` runs it, with the core from its Magic extraction
+(capacitance only) and the other cells from their schematics. Model figures (mod) come from the
+Verilog-A model, whose parameters the model bench fits to block runs on the extracted core at the
+same corner. CMRR is the worst of 30 mismatch samples at each corner. All three columns are runs of revision 0e0084d. The extracted and model columns come from `.ci/run` on a clean clone, which ended SIGNOFF PASS for both configurations.
 
-| Figure (bench) | Limit | tt sch | tt ext | ss_cold sch | ss_cold ext | ff_hot sch | ff_hot ext |
-|---|---|---|---|---|---|---|---|
-| Midband gain, dB (ac) | 39.4 to 40.6 | 39.67 | 39.67 | 39.68 | 39.67 | 39.67 | 39.66 |
-| Input noise 0.5 Hz to 5 kHz, uVrms (noise) | at most 5 | 4.26 | 4.29 | 3.94 | 3.99 | 4.69 | 4.72 |
-| Input range at 1 % THD, mVpp (thd) | at least 10 | 15.1 | 15.1 | 13.8 | 13.6 | 15.8 | 15.9 |
-| CMRR at 50 Hz, dB (cmrr) | at least 50 | 80.9 | 73.6 | 86.2 | 76.2 | 78.4 | 72.6 |
-| RFI shift, 80 mV at 100 MHz, mV (rfi: shift_mv) | at most 2 | 0.593 | 0.766 | 0.525 | 0.636 | 0.500 | 0.675 |
-| Simulated pair shift, worse entry, mV (rfi: pair_mv) | none | -0.608 | 0.784 | -0.675 | 0.795 | -0.501 | 0.677 |
-| Predicted pair shift, mV (rfi: predicted_mv) | none | -0.457 | 0.575 | -0.499 | 0.579 | -0.400 | 0.550 |
-| Electrode switch part, mV (rfi: switch_mv) | none | 0.017 | -0.018 | 0.151 | -0.160 | 0.003 | -0.003 |
-| Pseudo-resistor part, mV (rfi: rps_mv) | none | -0.0010 | 0.0010 | -0.0007 | 0.0007 | -0.0011 | 0.0011 |
-| Mirror mismatch of the two entries, % (rfi: mirror_pct) | none | 0.01 | 0.03 | 0.00 | 0.13 | 0.00 | 0.10 |
-| Test-mode gain error, % (channel) | at most 2 | 0.001 | 0.001 | 0.000 | 0.000 | 0.088 | 0.100 |
-| Power, uW (channel) | at most 90 at tt | 78.3 | 78.3 |  |  |  |  |
-| Gain through the sequencer, dB (channel) | 39.4 to 40.6 | 39.67 | 39.67 | 39.68 | 39.67 | 39.66 | 39.66 |
-| Differential phase margin, normal and S_fs closed, deg (stab) | at least 45 | 80.5 | 80.0 | 83.8 | 83.3 | 78.8 | 78.2 |
-| Common-mode phase margin, deg (stab) | at least 45 | 62.7 | 63.7 | 67.9 | 68.9 | 55.9 | 57.1 |
-| Start-up to settled, ms (startup) | at most 1 | 0.695 | 0.695 | 0.032 | 0.031 | 0.695 | 0.695 |
-| High-pass corner, Hz (ac, stretch) | at most 1 at tt | 0.16 | 0.16 |  |  |  |  |
-| OTA input common mode against VCM, mV (ac, project row) | within 20 | 2.8 | 3.2 | -13.2 | -17.1 | 3.7 | 4.8 |
-| Output common-mode peak at 10 and 14 mVpp, mV (thd, project row) | at most 20 | 0.2 | 0.2 | 1.1 | 1.2 | 5.7 | 5.0 |
-| Pseudo-resistor pump at 0.50 +- 0.25 V, mV (rps, project row) | within 20 | 13.2 | 13.2 | -14.6 | -14.6 | -11.6 | -11.6 |
-| Sequencer bench failures, unknown outputs after reset (seq) | 0 | 0, 0 | 0, 0 | | | | |
-| Gain with the drawn core alone judged, dB (ac, core_gain of signoff/ishex_core.toml) | 39.4 to 40.6 | | 39.67 | | 39.67 | | 39.66 |
+<!-- table written by doc/tables.py -->
+
+| Figure (bench) | Limit | tt sch | tt ext | tt mod | ss_cold sch | ss_cold ext | ss_cold mod | ff_hot sch | ff_hot ext | ff_hot mod |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Midband gain at 1 kHz, dB (ac) | 39.4 to 40.6 | 39.67 | 39.67 | 39.68 | 39.68 | 39.67 | 39.68 | 39.67 | 39.66 | 39.67 |
+| Input noise, 0.5 Hz to 5 kHz, uVrms (noise) | at most 5 | 4.26 | 4.29 | 4.35 | 3.94 | 3.99 | 3.96 | 4.69 | 4.72 | 5.06 |
+| Input range at 1 % THD, 1 kHz, mVpp (thd) | at least 10 | 15.1 | 15.1 | 14.4 | 13.8 | 13.6 | 13.4 | 15.8 | 15.9 | 14.9 |
+| CMRR at 50 Hz, worst of 30 samples, dB (cmrr) | at least 50 | 80.9 | 73.6 | - | 86.2 | 76.2 | - | 78.4 | 72.6 | - |
+| RFI shift, 80 mV at 100 MHz, mV (rfi) | at most 2 | 0.593 | 0.766 | 0.846 | 0.525 | 0.636 | 0.758 | 0.500 | 0.675 | 0.804 |
+| Pair part of the shift, worse entry, mV (rfi) | none | -0.608 | 0.784 | - | -0.675 | 0.795 | - | -0.501 | 0.677 | - |
+| Electrode switch part, mV (rfi) | none | 0.017 | -0.018 | - | 0.151 | -0.160 | - | 0.003 | -0.003 | - |
+| Pseudo-resistor part, mV (rfi) | none | -0.0010 | 0.0010 | - | -0.0007 | 0.0007 | - | -0.0011 | 0.0011 | - |
+| Largest RFI shift, 10 MHz to 1 GHz, mV (model) | at most 2 | - | - | 0.878 | - | - | 0.910 | - | - | 0.822 |
+| Model against transistors, 20 mV at 100 MHz, % (model_check) | at most 30 | 16.4 | 14.8 | - | 19.3 | 18.0 | - | 13.0 | 13.8 | - |
+| Dynamic range, dB (model, stretch) | at least 60 | - | - | 61.4 | - | - | 61.5 | - | - | 60.4 |
+| Test-mode gain error, % (channel) | at most 2 | 0.001 | 0.001 | - | 0.000 | 0.000 | - | 0.088 | 0.100 | - |
+| Power, uW (channel) | at most 90 at tt | 78.3 | 78.3 | - | 68.8 | 68.7 | - | 88.2 | 88.3 | - |
+| Gain through the sequencer, dB (channel) | 39.4 to 40.6 | 39.67 | 39.67 | - | 39.68 | 39.67 | - | 39.66 | 39.66 | - |
+| Differential phase margin, deg (stab) | at least 45 | 80.5 | 80.0 | - | 83.8 | 83.3 | - | 78.8 | 78.2 | - |
+| Common-mode phase margin, deg (stab) | at least 45 | 62.7 | 63.7 | - | 67.9 | 68.9 | - | 55.9 | 57.1 | - |
+| Start-up to settled, ms (startup) | at most 1 | 0.695 | 0.695 | - | 0.032 | 0.031 | - | 0.695 | 0.695 | - |
+| High-pass corner, Hz (ac) | at most 1 at tt (stretch) | 0.163 | 0.165 | 0.161 | 0.0324 | 0.0287 | 0.028 | 0.542 | 0.587 | 0.573 |
+| Low-pass corner, kHz (ac) | none | 82.1 | 77.3 | 77.3 | 78.2 | 73.6 | 73.7 | 85.3 | 80.0 | 80.2 |
+| OTA input common mode against VCM, mV (ac) | within 20 | 2.8 | 3.2 | - | -13.2 | -17.1 | - | 3.7 | 4.8 | - |
+| Output common-mode peak at 10 and 14 mVpp, mV (thd) | at most 20 | 0.2 | 0.2 | - | 1.1 | 1.2 | - | 5.7 | 5.0 | - |
+| Pseudo-resistor pump at 0.50 +- 0.25 V, mV (rps) | within 20 | 13.2 | 13.2 | - | -14.6 | -14.6 | - | -11.6 | -11.6 | - |
+
+<!-- end of the written table -->
 
 The rfi shift is the worse of two runs, with the carrier on inp and then on inn, of the magnitude of
 the channel's own shift (pair and switch) plus the magnitude of the pseudo-resistor's part. The
 pseudo-resistor's part is its steady state, found from copies of the string's input-side device
-driven by a slow sine of the carrier amplitude on the string's input node. The predictor (`python3 -m ishex.rfi`, after Fiori and
-Crovetto, Sections II to V) reads the operating point of the pair that it finds by its connections,
-and splits C_T by what puts it on the tail. At tt C_T is 231 fF on the schematic (pair drains 86.2,
-tail cascode 8.5, n-well estimate 131.6 and wiring 5 fF) and 309 fF on the extraction, whose n-well
-and wiring together give 213.8 fF. The predictor gives 73 to 81 % of the simulated pair shift with
-the same sign. The channel's sign flips between the two columns because the worse entry is inp on
-the schematic and inn on the extraction.
+driven by a slow sine of the carrier amplitude on the string's input node. The predictor (`python3
+-m ishex.rfi`, after Fiori and Crovetto, Sections II to V) reads the operating point of the pair
+that it finds by its connections, splits C_T by what puts it on the tail, and prints its shift
+beside the simulated one (74 to 81 % of it, with the same sign).
 
-Open, and so not signed off: the Verilog-A model and its two benches (rfi_band, model_agree,
-dyn_range), the sequencer's stock flow (flow_route, flow_setup, flow_hold), the datasheet, the
-pseudo-resistor pump at tt and 70 C, and the noise of the reset switch's junction, which ngspice does
-not model. signoff/pending lists every open item with its reason, and doc/verification.rst holds the
-runs outside CI.
+## Model
+
+model/ishex_channel.va models the whole channel for OpenVAF, with the channel's pins. The input pair
+is an EKV pair on its own tail node, fed by a constant tail current, with C_T to ground and each
+gate's C_gs to the tail, so the product term and the Y network of Fiori and Crovetto come out of the
+time-domain solution. The EKV inversion coefficient and slope factor match the pair's current, g_m
+and dg_m/dI from two operating points of the transistors. Beside the pair, the model carries the
+electrode switch (each device's conductance against its channel voltage, with its gate dragged by
+the carrier through the driver's output resistance), the pseudo-resistor's input-side device
+averaged over the carrier behind the 100 kohm and 200 fF feed, the gain network with the OTA's
+open-loop gain and its compression at the output swing, the high-pass and low-pass corners, white
+and flicker input noise fitted to .noise, and the supply current.
+
+The model bench (`python3 benches/model.py model`) runs the blocks on the transistors at each corner
+through `$SIGNOFF_NETLIST`, fits the parameters, compiles the model and runs it: THD from 6 to
+28 mVpp and the input range, the dynamic range (input range over the in-band noise), and the shift
+under the 80 mV carrier at 11 frequencies from 10 MHz to 1 GHz. The model_check bench runs the
+model and the transistors under a 20 mV, 100 MHz carrier on inp and prints their difference.
+On the extracted core the model's largest shift over the band is 0.82 to 0.91 mV (rfi_band, at
+most 2 mV), its dynamic range is 60.4 to 61.5 dB, and it agrees with the transistors under the
+20 mV carrier within 13.8 to 18.0 % (model_agree, at most 30 %). That transistor figure is
+converged to 0.9 % (`make review-model-convergence`). Under 80 mV the model stays 7 to 16 % above
+the transistor points at 10, 30, 100 and 300 MHz (doc/datasheet.rst). The planted fault that wires
+the xp gate capacitor to xn raises the model's shift to about 9 mV and fails rfi_band.
+
+## Sequencer
+
+rtl/ishex_seq.sv runs in d_cosim in the channel bench, and the seq bench runs its self-checking
+bench and reset test in Icarus. flow/run.sh takes it through the kit's stock OpenROAD flow
+(sky130hd) to a routed block, timed at the kit's slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V,
+-40 C) Liberty corners with a 5 % derate, because the kit has no cell views at 0 and 70 C. The flow
+bench prints the route violations and the worst setup and hold slack, checks that every switch
+control and both state bits of the synthesised and of the routed netlist come from a flip-flop of
+their own through buffers only, and runs the seq benches on both netlists in Icarus with the kit's
+cell models. The CI run routed the block with no violation, 9994.6 ns of setup slack and
+0.090 ns of hold slack. Every control port comes from its own flip-flop, and both gate-level benches
+ran with no failure and no unknown output. A planted fault that decodes S_fs from the state
+registers fails the port check.
+
+Still open in the project's own list: the open-loop gain of 75 dB against the review's 80 dB
+budget, the pseudo-resistor pump at the tt and 70 C crossing, the noise of the reset switch's
+junction, which ngspice does not model and which the model puts at 5.06 uVrms in all at ff_hot, and
+the gmin check at ss_cold. signoff/pending lists every open item with its reason,
+doc/design_notes.rst the attempts, and doc/verification.rst the runs outside CI. doc/datasheet.rst
+is the channel's datasheet.
 
 ## Pins
 
@@ -103,10 +144,11 @@ runs outside CI.
 ## Use
 
 The project needs the `signoff` command (the machine's sign-off tool), ngspice with d_cosim and
-Icarus, xschem, Magic, KLayout, and the sky130A kit under `$PDK_ROOT`. Only a `signoff run` whose
+Icarus, OpenVAF, xschem, Magic, KLayout, Yosys and OpenROAD with the OpenROAD flow scripts under
+`$FLOW_HOME`, and the sky130A kit under `$PDK_ROOT`. Only a `signoff run` whose
 last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fails is on the
-pending list. The last CI run ended SIGNOFF PASS for signoff/ishex_core.toml and SIGNOFF OPEN for
-signoff/ishex.toml, in 14.5 minutes on 8 cores.
+pending list. The last CI run (revision 0e0084d) ended SIGNOFF PASS for signoff/ishex_core.toml and
+signoff/ishex.toml, in 23.4 minutes on 8 cores.
 
 Run the main job, the whole channel with its sequencer at the typical corner:
 
@@ -122,6 +164,12 @@ crossings and over mismatch:
     make layout layout-picture
     make outside-ci
 
+Draw the datasheet's plots and write the figure tables of this README and the datasheet from the
+output folders of a schematic and an extracted run (the plots need the `docs` extra, matplotlib):
+
+    python3 doc/plots.py OUT [OUT ...] --into doc
+    python3 doc/tables.py --schematic OUT --extracted OUT
+
 `make check` expects the project's Python package on the path (`pip install -e '.[test]'`);
 `.ci/run` sets up a virtual environment for it.
 
@@ -134,7 +182,9 @@ crossings and over mismatch:
 | layout/ | the core's Magic script and its picture script |
 | crossings/ | the configuration and scripts of the runs outside CI |
 | rtl/ | the sequencer and its d_cosim wrapper |
-| benches/ | ngspice decks and their post steps |
-| python/ishex/ | the RFI predictor and the benches' measurements |
+| flow/ | the sequencer's stock-flow script, its configuration and constraints |
+| model/ | the Verilog-A channel model |
+| benches/ | ngspice decks and their post steps; benches/model/ holds the model bench's block and model decks |
+| python/ishex/ | the RFI predictor, the model's fits, the flow's report reading and the benches' measurements |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design notes, verification outside CI, layout picture |
+| doc/ | datasheet with its plots (doc/plots.py) and tables (doc/tables.py), design review, design notes, verification outside CI, layout picture |
