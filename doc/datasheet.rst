@@ -452,7 +452,7 @@ comes from the model bench in the ``.ci/run`` run of revision 0e0084d.
 The shift stays within 0.56 to 0.80 mV from 10 to 300 MHz. Near the 8 MHz corner of the RC ahead
 of each pseudo-resistor string, the string's own part grows (0.067 mV at 10 MHz). At 300 MHz the
 electrode switch takes 0.113 mV off the pair's part. The model gives 0.80, 0.85 and 0.24 mV at 10,
-100 and 1000 MHz, with its largest shift (0.88 mV) near 40 MHz, and stays 7 to 16 % above the
+100 and 1000 MHz, with its largest shift (0.88 mV) near 40 MHz, and stays 9 to 15 % above the
 transistor points. Its switch part grows above 100 MHz as the transistors' does, because the switch
 gates follow the carrier through their drivers' output resistance. The 1000 MHz transistor point was not run to its end, so the plot has none.
 
