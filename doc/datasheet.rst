@@ -449,12 +449,12 @@ entry, with the pair and switch parts signed as they add to the shift and the ps
 part as a magnitude. The transistor runs used the netlists of revision 39baea4, and the model line
 comes from the model bench in the ``.ci/run`` run of revision 0e0084d.
 
-The shift stays within 0.56 to 0.80 mV from 10 to 300 MHz. Near the 8 MHz corner of the RC ahead
+The shift stays within 0.56 to 0.80 mV from 10 to 300 MHz and falls to 0.21 mV at 1 GHz. Near the 8 MHz corner of the RC ahead
 of each pseudo-resistor string, the string's own part grows (0.067 mV at 10 MHz). At 300 MHz the
 electrode switch takes 0.113 mV off the pair's part. The model gives 0.80, 0.85 and 0.24 mV at 10,
 100 and 1000 MHz, with its largest shift (0.88 mV) near 40 MHz, and stays 9 to 15 % above the
 transistor points. Its switch part grows above 100 MHz as the transistors' does, because the switch
-gates follow the carrier through their drivers' output resistance. The 1000 MHz transistor point was not run to its end, so the plot has none.
+gates follow the carrier through their drivers' output resistance. At 1000 MHz the transistors give 0.210 mV, with the switch taking 0.121 mV off the pair's 0.331 mV, from a run of that deck alone.
 
 .. list-table:: Transistor points, tt, extracted core (``make review-rfi-band``)
    :header-rows: 1
@@ -486,10 +486,10 @@ gates follow the carrier through their drivers' output resistance. The 1000 MHz 
      - -0.113
      - 0.0001
    * - 1000 MHz
-     - not run
-     - not run
-     - not run
-     - not run
+     - 0.210
+     - 0.331
+     - -0.121
+     - 0.000004
 
 .. figure:: ishex_rfi_band.png
 

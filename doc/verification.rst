@@ -651,7 +651,7 @@ periods in every window), beside the deck itself at 100 MHz. No row binds these 
 ``make outside-ci`` leaves the target out, because the 1000 MHz run alone costs about 140 CPU
 minutes. Each figure is the worse of the two entries, signed as the post step prints it. The runs
 were made on the working tree of revision bcd107e, whose netlists are those of 39baea4, with the
-extracted core. The 1000 MHz point was not run to its end: the target's run of it was stopped, and a run of that deck alone had not finished when this table was written.
+extracted core. The 1000 MHz point comes from a run of its deck alone (signoff sim crossings/ishex_crossings.toml rfi_band_1000 --corner tt, about 130 CPU minutes), because the target's own run of it was stopped before its end.
 
 .. list-table::
    :header-rows: 1
@@ -683,10 +683,10 @@ extracted core. The 1000 MHz point was not run to its end: the target's run of i
      - -0.113
      - 0.0001
    * - 1000 MHz
-     - not run
-     - not run
-     - not run
-     - not run
+     - 0.210
+     - 0.331
+     - -0.121
+     - 0.000004
 
 The two entries agree within 0.6 % at every frequency, and the means over 25 to 30 us and 30 to
 40 us agree within 0.5 uV, so the shift has settled. The pseudo-resistor's part grows towards the

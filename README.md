@@ -103,7 +103,7 @@ On the extracted core the model's largest shift over the band is 0.82 to 0.91 mV
 most 2 mV), its dynamic range is 60.4 to 61.5 dB, and it agrees with the transistors under the
 20 mV carrier within 13.8 to 18.0 % (model_agree, at most 30 %). That transistor figure is
 converged to 0.9 % (`make review-model-convergence`). Under 80 mV the model stays 9 to 15 % above
-the transistor points at 10, 30, 100 and 300 MHz (doc/datasheet.rst). The planted fault that wires
+the transistor points at 10, 30, 100, 300 and 1000 MHz (doc/datasheet.rst). The planted fault that wires
 the xp gate capacitor to xn raises the model's shift to about 9 mV and fails rfi_band.
 
 ## Sequencer
