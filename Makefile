@@ -2,7 +2,11 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_TCL = set top_is_subckt 1; set undo_type memory
 CELLS = $(basename $(notdir $(wildcard xschem/*.sch)))
 
-.PHONY: all netlists lvs-netlists rtl schematics channel test check clean
+.PHONY: all venv netlists lvs-netlists rtl schematics channel test check clean
+
+# the benches' post steps and the tests import the project's package, so every recipe finds the venv first
+VENV = build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 all: netlists lvs-netlists build/lvs/ishex_core.spice build/xschem/ishex_core.spice rtl layout
 
@@ -37,10 +41,17 @@ build/rtl/ishex_seq_model.spice: build/rtl/ishex_seq.vvp
 schematics:
 	python3 spice/ishex_cin.py
 
-channel: all
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q -e '.[test]'
+	touch $@
+
+channel: all venv
 	signoff sim signoff/ishex.toml channel --corner tt
 
-test:
+test: venv
 	python3 -m pytest -q tests
 
 check: all test
@@ -73,32 +84,32 @@ outside-ci: all
 	-$(MAKE) -k crossings-blocks crossings-rfi $(REVIEW_RUNS)
 	$(SUMMARY) crossings-blocks crossings-rfi $(REVIEW_RUNS)
 
-outside-ci-summary:
+outside-ci-summary: venv
 	$(SUMMARY)
 
 crossings: crossings-blocks crossings-rfi
 
-crossings-blocks: all
+crossings-blocks: all venv
 	$(START)
 	$(CPU) $(SIM) --out $(RUNS)/$@ $(CROSSINGS) $(BLOCK_BENCHES) --corner $(CROSSING_CORNERS) 2>&1 | tee $(RUNS)/$@.log
 	$(SUMMARY) $@
 
-crossings-rfi: all
+crossings-rfi: all venv
 	$(START)
 	$(CPU) $(SIM) --out $(RUNS)/$@ $(CROSSINGS) rfi --corner $(CROSSING_CORNERS) 2>&1 | tee $(RUNS)/$@.log
 	$(SUMMARY) $@
 
-review-thd: all
+review-thd: all venv
 	$(START)
 	$(CPU) $(SIM) --out $(RUNS)/$@ $(CROSSINGS) thd --corner ss_cold --samples 30 2>&1 | tee $(RUNS)/$@.log
 	$(SUMMARY) $@
 
-review-rfi-mismatch: all
+review-rfi-mismatch: all venv
 	$(START)
 	$(CPU) $(SIM) --out $(RUNS)/$@ $(CROSSINGS) rfi --corner tt --samples 10 2>&1 | tee $(RUNS)/$@.log
 	$(SUMMARY) $@
 
-review-electrode: all $(RUNS)/decks/rfi_electrode_high.sp $(RUNS)/decks/rfi_electrode_low.sp
+review-electrode: all venv $(RUNS)/decks/rfi_electrode_high.sp $(RUNS)/decks/rfi_electrode_low.sp
 	$(START)
 	$(CPU) $(SIM) --out $(RUNS)/$@ $(CROSSINGS) rfi_electrode_high rfi_electrode_low --corner $(ELECTRODE_CORNERS) 2>&1 | tee $(RUNS)/$@.log
 	$(SUMMARY) $@
@@ -111,7 +122,7 @@ $(RUNS)/decks/rfi_electrode_%.sp: benches/rfi.sp
 	@test "$$(grep -cx 'vcm elc 0 {vdd/2}' $<)" = 1 || { echo "$<: no single line 'vcm elc 0 {vdd/2}' to move"; exit 1; }
 	sed 's|^vcm elc 0 {vdd/2}$$|vcm elc 0 {vdd/2$(ELECTRODE_$*)}|' $< > $@
 
-review-gmin: all $(RUNS)/ishex_gmin.toml
+review-gmin: all venv $(RUNS)/ishex_gmin.toml
 	$(START)
 	$(CPU) $(SIM) --out $(RUNS)/$@/base $(CROSSINGS) ac --corner tt,ss_cold,ff_hot 2>&1 | tee $(RUNS)/$@.log
 	$(CPU) $(SIM) --out $(RUNS)/$@/low $(RUNS)/ishex_gmin.toml ac --corner tt,ss_cold,ff_hot 2>&1 | tee -a $(RUNS)/$@.log
@@ -123,7 +134,7 @@ $(RUNS)/ishex_gmin.toml: signoff/ishex.toml
 	sed 's/^options = "gmin=1e-16"$$/options = "gmin=1e-17"/' $< > $@
 
 # each case is patched and built in its own copy of the tree, never in the working tree
-review-leak: all
+review-leak: all venv
 	$(START)
 	@set -e; for case in half:0.5 nominal:1 double:2; do \
 	    scale=$${case%:*}; copy=$(RUNS)/copies/$$scale; \
@@ -137,7 +148,7 @@ review-leak: all
 	done
 	$(SUMMARY) $@
 
-review-headroom: all
+review-headroom: all venv
 	$(START)
 	$(CPU) $(SIM) --schematic --out $(RUNS)/$@ $(CROSSINGS) headroom --corner tt,ss_cold,ff_hot,$(CROSSING_CORNERS) 2>&1 | tee $(RUNS)/$@.log
 	$(SUMMARY) $@
@@ -149,7 +160,7 @@ RFI_BAND_CORNERS ?= tt
 
 .PHONY: review-rfi-band
 
-review-rfi-band: all $(RFI_BAND:%=$(RUNS)/decks/rfi_band_%.sp)
+review-rfi-band: all venv $(RFI_BAND:%=$(RUNS)/decks/rfi_band_%.sp)
 	$(START)
 	$(CPU) $(SIM) --out $(RUNS)/$@ $(CROSSINGS) $(RFI_BAND:%=rfi_band_%) rfi --corner $(RFI_BAND_CORNERS) 2>&1 | tee $(RUNS)/$@.log
 	$(SUMMARY) $@
@@ -165,7 +176,7 @@ $(RUNS)/decks/rfi_band_%.sp: benches/rfi.sp
 	    -e "s|^  tran 0.25n 40u 0 0.5n$$|  tran $$(awk 'BEGIN { print 25 / $* }')n 40u 0 $$(awk 'BEGIN { print 50 / $* }')n|" $< > $@
 
 # the model check's transistor run under its 20 mV carrier, at the rfi bench's tolerances and at tighter ones
-review-model-convergence: all
+review-model-convergence: all venv
 	$(START)
 	$(CPU) $(SIM) --out $(RUNS)/$@ $(CROSSINGS) model_converge --corner tt 2>&1 | tee $(RUNS)/$@.log
 	$(SUMMARY) $@
