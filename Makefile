@@ -150,7 +150,8 @@ review-leak: all venv
 
 review-headroom: all venv
 	$(START)
-	$(CPU) $(SIM) --schematic --out $(RUNS)/$@ $(CROSSINGS) headroom --corner tt,ss_cold,ff_hot,$(CROSSING_CORNERS) 2>&1 | tee $(RUNS)/$@.log
+	$(CPU) $(SIM) --schematic --samples 0 --out $(RUNS)/$@/corners $(CROSSINGS) headroom --corner tt,ss_cold,ff_hot,$(CROSSING_CORNERS) 2>&1 | tee $(RUNS)/$@.log
+	$(CPU) $(SIM) --schematic --samples 30 --out $(RUNS)/$@/samples $(CROSSINGS) headroom --corner ss_cold 2>&1 | tee -a $(RUNS)/$@.log
 	$(SUMMARY) $@
 
 # rfi with the carrier at other frequencies (MHz) in copies of the deck, and at 100 MHz in the deck

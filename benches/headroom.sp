@@ -38,6 +38,10 @@ set load_margin = 1e3
 set load_units = 1e3
 set load_cascode_margin = 1e3
 set load_cascode_units = 1e3
+set tail_margin = 1e3
+set tail_cascode_margin = 1e3
+set follower_margin = 1e3
+set follower_source_margin = 1e3
 
 * 10 mVpp at the input swings each output 0.25 V either way; high and low name the peak of op
 foreach swing 0.25 -0.25
@@ -52,6 +56,36 @@ foreach swing 0.25 -0.25
   let on_shift_mv = 1000*(v(on) - $rest)
   echo "op_{$peak}_op_shift_mv = $&op_shift_mv"
   echo "op_{$peak}_on_shift_mv = $&on_shift_mv"
+
+  let vds = abs(@m.xcore.xota.xmt.msky130_fd_pr__pfet_01v8[vds])
+  let margin = 1000*(vds - abs(@m.xcore.xota.xmt.msky130_fd_pr__pfet_01v8[vdsat]))
+  echo "mt_op_{$peak}_margin_mv = $&margin"
+  if margin < $tail_margin
+    set tail_margin = "$&margin"
+  end
+
+  let vds = abs(@m.xcore.xota.xmtc.msky130_fd_pr__pfet_01v8[vds])
+  let margin = 1000*(vds - abs(@m.xcore.xota.xmtc.msky130_fd_pr__pfet_01v8[vdsat]))
+  echo "mtc_op_{$peak}_margin_mv = $&margin"
+  if margin < $tail_cascode_margin
+    set tail_cascode_margin = "$&margin"
+  end
+
+  foreach follower p n
+    let vds = abs(@m.xsf{$follower}.xmf.msky130_fd_pr__pfet_01v8_lvt[vds])
+    let margin = 1000*(vds - abs(@m.xsf{$follower}.xmf.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+    echo "mf{$follower}_op_{$peak}_margin_mv = $&margin"
+    if margin < $follower_margin
+      set follower_margin = "$&margin"
+    end
+
+    let vds = abs(@m.xsf{$follower}.xms.msky130_fd_pr__pfet_01v8[vds])
+    let margin = 1000*(vds - abs(@m.xsf{$follower}.xms.msky130_fd_pr__pfet_01v8[vdsat]))
+    echo "msf{$follower}_op_{$peak}_margin_mv = $&margin"
+    if margin < $follower_source_margin
+      set follower_source_margin = "$&margin"
+    end
+  end
 
   foreach side 1 2
     let vds = abs(@m.xcore.xota.xms{$side}.msky130_fd_pr__nfet_01v8_lvt[vds])
@@ -112,5 +146,9 @@ echo "load_margin_mv = $load_margin"
 echo "load_vds_ut = $load_units"
 echo "load_cascode_margin_mv = $load_cascode_margin"
 echo "load_cascode_vds_ut = $load_cascode_units"
+echo "tail_margin_mv = $tail_margin"
+echo "tail_cascode_margin_mv = $tail_cascode_margin"
+echo "follower_margin_mv = $follower_margin"
+echo "follower_source_margin_mv = $follower_source_margin"
 .endc
 .end
