@@ -176,6 +176,22 @@ $(RUNS)/decks/rfi_band_%.sp: benches/rfi.sp
 	sed -e 's/100meg/$*meg/g' -e '1s/100 MHz/$* MHz/' \
 	    -e "s|^  tran 0.25n 40u 0 0.5n$$|  tran $$(awk 'BEGIN { print 25 / $* }')n 40u 0 $$(awk 'BEGIN { print 50 / $* }')n|" $< > $@
 
+# the rfi bench at its own tolerances and at ten times tighter ones, at the three corners of the rows;
+# about six CPU hours, so outside-ci leaves it out
+RFI_CONVERGENCE_CORNERS ?= tt,ss_cold,ff_hot
+
+.PHONY: review-rfi-convergence
+
+review-rfi-convergence: all venv $(RUNS)/decks/rfi_tight.sp
+	$(START)
+	$(CPU) $(SIM) --out $(RUNS)/$@ $(CROSSINGS) rfi rfi_tight --corner $(RFI_CONVERGENCE_CORNERS) 2>&1 | tee $(RUNS)/$@.log
+	$(SUMMARY) $@
+
+$(RUNS)/decks/rfi_tight.sp: benches/rfi.sp
+	@mkdir -p $(@D)
+	@test "$$(grep -cx '.options reltol=1e-5 vntol=1e-3 abstol=1e-10' $<)" = 1 || { echo "$<: no single options line to tighten"; exit 1; }
+	sed 's|^.options reltol=1e-5 vntol=1e-3 abstol=1e-10$$|.options reltol=1e-6 vntol=1e-4 abstol=1e-11|' $< > $@
+
 # the model check's transistor run under its 20 mV carrier, at the rfi bench's tolerances and at tighter ones
 review-model-convergence: all venv
 	$(START)

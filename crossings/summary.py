@@ -20,9 +20,10 @@ FIGURES = {
     "channel": ["gain_db", "test_gain_err_pct", "power_uw"],
     "rfi": ["shift_mv", "shift_p_mv", "shift_n_mv", "pair_mv", "switch_mv", "rps_mv", "xcm_mv"],
     "headroom": ["sink_margin_mv", "sink_vds_ut", "cascode_margin_mv", "cascode_vds_ut",
-                 "load_margin_mv", "load_vds_ut", "load_cascode_margin_mv", "load_cascode_vds_ut"],
+                 "load_margin_mv", "load_vds_ut", "load_cascode_margin_mv", "load_cascode_vds_ut",
+                 "tail_margin_mv", "tail_cascode_margin_mv", "follower_margin_mv", "follower_source_margin_mv"],
 }
-FIGURES["rfi_electrode_high"] = FIGURES["rfi_electrode_low"] = FIGURES["rfi"]
+FIGURES["rfi_electrode_high"] = FIGURES["rfi_electrode_low"] = FIGURES["rfi_tight"] = FIGURES["rfi"]
 BAND = ["rfi_band_10", "rfi_band_30", "rfi", "rfi_band_300", "rfi_band_1000"]
 FIGURES.update({bench: FIGURES["rfi"] for bench in BAND})
 FIGURES["model_converge"] = ["rfi_shift_mv", "check_shift_mv", "tight_shift_mv", "rfi_against_tight_pct",
@@ -156,6 +157,18 @@ def review_leak(section):
     return ["figure at ff_hot", "Mreset_x junctions x0.5", "as drawn", "x2"], rows
 
 
+def review_headroom(section):
+    header, rows = section.by_corner(["headroom"], "corners")
+    samples = section.runs("headroom", "samples")
+    for figure in FIGURES["headroom"]:
+        for corner, entry in samples.items():
+            rows.append([f"headroom.{figure}, {corner} samples"] + [section.cell(entry, figure, f"headroom {corner}")]
+                        + [""] * (len(header) - 2))
+    if not samples:
+        section.missing.append("headroom: no samples run")
+    return header, rows
+
+
 SECTIONS = {
     "crossings-blocks": ("Block benches at the crossings",
                          ["ac", "noise", "cmrr", "stab", "startup", "rps", "thd", "channel"]),
@@ -167,7 +180,9 @@ SECTIONS = {
     "review-rfi-mismatch": ("rfi over mismatch samples", ["rfi"]),
     "review-leak": ("ac at ff_hot with the junctions of Mreset_x scaled", review_leak),
     "review-rfi-band": ("rfi with the carrier at 10, 30, 100, 300 and 1000 MHz", BAND),
-    "review-headroom": ("OTA dc headroom with each output 0.25 V from its operating point", ["headroom"]),
+    "review-headroom": ("OTA and follower dc headroom with each output 0.25 V from its operating point",
+                        review_headroom),
+    "review-rfi-convergence": ("rfi at its own tolerances and at ten times tighter ones", ["rfi", "rfi_tight"]),
     "review-model-convergence": ("the model check's transistor run at the rfi bench's, its own and tighter tolerances",
                                  ["model_converge"]),
 }
