@@ -170,8 +170,10 @@ output folders of a schematic and an extracted run (the plots need the `docs` ex
     python3 doc/plots.py OUT [OUT ...] --into doc
     python3 doc/tables.py --schematic OUT --extracted OUT
 
-`make check` expects the project's Python package on the path (`pip install -e '.[test]'`);
-`.ci/run` sets up a virtual environment for it.
+The benches' post steps and the tests import the project's Python package. Every target that runs
+them first makes a virtual environment in build/venv when it is missing (`pip install -e '.[test]'`,
+which fetches NumPy and pytest from PyPI) and puts it first on the path, so `make channel` and `make
+check` each run on a fresh clone. `.ci/run` checks the tools and calls `make check`.
 
 ## Layout of the project
 
