@@ -727,6 +727,40 @@ have read as agreement with the model (0.0537 mV at tt). The check's own toleran
 of the tightest run, so model_check compares the model with a converged figure. The design notes
 ("The model check's carrier is too small for the rfi tolerances") record the trials between.
 
+Convergence of the rfi bench
+----------------------------
+
+Target review-rfi-convergence runs the rfi bench at its own tolerances (reltol 1e-5, vntol 1e-3,
+abstol 1e-10) and a copy of it with each tolerance ten times tighter, at the three corners of the
+rows, on the extracted core with the time step unchanged (revision 424f644, whose circuit is that of
+revision 8aee7e1; 165 CPU minutes).
+
+.. list-table:: rfi shift under 80 mV at 100 MHz against ten times tighter tolerances
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Corner
+     - Own tolerances, mV
+     - Ten times tighter, mV
+     - Own against tighter
+   * - tt
+     - 0.766
+     - 0.751
+     - +2.1 %
+   * - ss_cold
+     - 0.636
+     - 0.677
+     - -6.1 %
+   * - ff_hot
+     - 0.675
+     - 0.704
+     - -4.1 %
+
+The pair's part moves alike (0.795 against 0.836 mV at ss_cold) and the switch and pseudo-resistor
+parts by under 1 %. The bench is within 6.1 % of the tighter run at every corner, against a row
+figure at a third of its 2 mV limit, so the row's verdict does not depend on the tolerances, and the
+bench keeps its own.
+
 Open results
 ------------
 
