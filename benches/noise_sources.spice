@@ -204,7 +204,7 @@ set junction_resistors = ( $junction_resistors rstring_rpsn_m4m_d )
 set junction_resistors = ( $junction_resistors rstring_rpsn_m4n_d )
 set junction_resistors = ( $junction_resistors rstring_rpsn_m4p_d )
 set junction_devices = ( )
-set junction_devices = ( $junction_devices m.xdut.xframe.xswp.xmreset_x.msky130_fd_pr__nfet_01v8 )
+set junction_devices = ( $junction_devices m.xdut.xframe.xswp.xmreset_x.msky130_fd_pr__pfet_01v8_lvt )
 set junction_devices = ( $junction_devices m.xdut.xframe.xswp.xmreset_out.msky130_fd_pr__nfet_01v8 )
 set junction_devices = ( $junction_devices m.xdut.xframe.xswp.xmreset_mid.msky130_fd_pr__nfet_01v8 )
 set junction_devices = ( $junction_devices m.xdut.xframe.xrpsp.xm1a.msky130_fd_pr__pfet_01v8_lvt )
@@ -219,7 +219,7 @@ set junction_devices = ( $junction_devices m.xdut.xframe.xrpsp.xm4l.msky130_fd_p
 set junction_devices = ( $junction_devices m.xdut.xframe.xrpsp.xm4m.msky130_fd_pr__pfet_01v8_lvt )
 set junction_devices = ( $junction_devices m.xdut.xframe.xrpsp.xm4n.msky130_fd_pr__pfet_01v8_lvt )
 set junction_devices = ( $junction_devices m.xdut.xframe.xrpsp.xm4p.msky130_fd_pr__pfet_01v8_lvt )
-set junction_devices = ( $junction_devices m.xdut.xframe.xswn.xmreset_x.msky130_fd_pr__nfet_01v8 )
+set junction_devices = ( $junction_devices m.xdut.xframe.xswn.xmreset_x.msky130_fd_pr__pfet_01v8_lvt )
 set junction_devices = ( $junction_devices m.xdut.xframe.xswn.xmreset_out.msky130_fd_pr__nfet_01v8 )
 set junction_devices = ( $junction_devices m.xdut.xframe.xswn.xmreset_mid.msky130_fd_pr__nfet_01v8 )
 set junction_devices = ( $junction_devices m.xdut.xframe.xrpsn.xm1a.msky130_fd_pr__pfet_01v8_lvt )

@@ -16,8 +16,9 @@ T {small junctions on the plate} -120 208 0 1 0.18 0.18 {}
 T {passes vref with the nmos} 460 190 0 0 0.18 0.18 {}
 T {at every corner} 460 208 0 0 0.18 0.18 {}
 T {feedback reset switch} 500 -250 0 0 0.25 0.25 {}
-T {own p-well over deep n-well on the middle node,} 860 -50 0 0 0.18 0.18 {}
-T {so its junctions see no dc at x, minimum size} 860 -32 0 0 0.18 0.18 {}
+T {lvt pmos, its n-well on the middle node, so no dc} 860 -50 0 0 0.18 0.18 {}
+T {at x and a sixth of the nmos junction leakage} 860 -32 0 0 0.18 0.18 {}
+T {minimum size, on from fs_bar} 860 -14 0 0 0.18 0.18 {}
 T {as the x side, minimum length} 720 240 0 0 0.18 0.18 {}
 T {for little channel charge} 720 258 0 0 0.18 0.18 {}
 T {holds the middle at vcm when open} 1020 175 0 0 0.18 0.18 {}
@@ -165,8 +166,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 680 0 0 0 {name=Mreset_x
-L=0.15
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 0 2 1 {name=Mreset_x
+L=0.35
 W=0.42
 nf=1
 mult=1
@@ -174,7 +175,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 680 200 2 1 {name=Mreset_out
@@ -273,7 +274,7 @@ C {devices/lab_pin.sym} 900 220 3 0 {name=l11 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 810 0 0 1 {name=l12 sig_type=std_logic lab=fs_mid}
 C {devices/lab_pin.sym} 810 200 0 1 {name=l13 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1010 160 0 1 {name=l14 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 660 0 0 0 {name=l15 sig_type=std_logic lab=fs_buf}
+C {devices/lab_pin.sym} 660 0 0 0 {name=l15 sig_type=std_logic lab=fs_bar}
 C {devices/lab_pin.sym} 660 200 0 0 {name=l16 sig_type=std_logic lab=fs_buf}
 C {devices/lab_pin.sym} 860 160 0 0 {name=l17 sig_type=std_logic lab=fs_late}
 C {devices/lab_pin.sym} 1220 160 3 0 {name=l18 sig_type=std_logic lab=vss}
