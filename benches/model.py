@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ishex import measure, model, spice
+from ishex import measure, model, noise, spice
 
 ROOT = Path.cwd()
 BLOCKS = ROOT / "benches" / "model"
@@ -168,8 +168,12 @@ def blocks(corner):
     gain_db = measure.midband_gain_db(frequency, ac["gain"], at=1e3)
     f_hp, f_lp = measure.corners(frequency, ac["gain"], at=1e3)
     follower = float(np.interp(1e3, frequency, np.abs(ac["follower"])))
-    noise = spice.read_wrdata(corner.run / "noise.txt")
-    noise_terms = model.fit_noise(np.real(noise["frequency"]), np.real(noise["inoise_spectrum"]))
+    noise_table = spice.read_wrdata(corner.run / "noise.txt")
+    noise_terms = model.fit_noise(np.real(noise_table["frequency"]), np.real(noise_table["inoise_spectrum"]))
+    if values.get("noise_sources_bad", 1) != 0:
+        raise ValueError("the block run did not set its added noise sources")
+    junction = noise.input_junction_density(noise.source_nodes(ROOT / "benches" / "noise_sources.spice"),
+                                            noise.read_densities(corner.run / "block_channel.log"))
 
     ngspice(corner, "block_ota", "ishex model block: OTA output against input error", block("ota_sweep.sp"),
             [corner.header, corner.netlist])
@@ -233,6 +237,7 @@ def blocks(corner):
         "a_sf": follower, "v_shift": values["out_v"] - values["xcm_v"], "g_sf": 1e-4,
         "i_supply": values["supply_ua"] * 1e-6 - reference, "r_iref": values["iref_v"] / reference,
         "noise_white": noise_terms["white"], "noise_flicker": noise_terms["flicker"],
+        "noise_junction": junction,
     }
     beta = cu / (cin + 2 * cu + c_x + c_xx + pair["c_gs1"])
     card["c_out"] = max(pair["gm"] * beta / (2 * math.pi * f_lp) - cu * (1 - beta), 1e-15)
@@ -268,10 +273,10 @@ def model_ac(corner, osdi, card, name):
     ac = spice.read_wrdata(corner.run / "model_ac.txt")
     frequency = np.real(ac["frequency"])
     f_hp, f_lp = measure.corners(frequency, ac["gain"], at=1e3)
-    noise = spice.read_wrdata(corner.run / "model_noise.txt")
+    noise_table = spice.read_wrdata(corner.run / "model_noise.txt")
     return {"gain_db": measure.midband_gain_db(frequency, ac["gain"], at=1e3), "f_hp_hz": f_hp,
             "f_lp_khz": f_lp / 1e3, "vn_uvrms": values["model_vn_uvrms"],
-            "noise": model.fit_noise(np.real(noise["frequency"]), np.real(noise["inoise_spectrum"]))}
+            "noise": model.fit_noise(np.real(noise_table["frequency"]), np.real(noise_table["inoise_spectrum"]))}
 
 
 def fitted_model(corner):
@@ -323,6 +328,8 @@ def print_card(card, targets, final):
     print("figures of the Verilog-A model:")
     for key in ("gain_db", "f_hp_hz", "f_lp_khz", "vn_uvrms"):
         print(f"model_{key} = {final[key]:.6g}")
+    print(f"block_noise_shaped = {targets['noise']['shaped']:.6g}")
+    print(f"model_noise_shaped = {final['noise']['shaped']:.6g}")
 
 
 def run_model():

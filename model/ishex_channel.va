@@ -90,6 +90,9 @@ module ishex_channel(vdd, vss, inp, inn, vref_e, iref, vtest, outp, outn, el, sh
     parameter real noise_white = 1e-16 from [0:inf);
     parameter real noise_flicker = 1e-14 from [0:inf);
 
+    // shot noise of the junctions at each input node (A^2/Hz), which carry no dc here
+    parameter real noise_junction = 0 from [0:inf);
+
     (*desc="pseudo-resistor offset pulled by the carrier, p side", units="V"*) real rps_battery_p;
     (*desc="pseudo-resistor offset pulled by the carrier, n side", units="V"*) real rps_battery_n;
     (*desc="carrier amplitude at the p string", units="V"*) real rps_carrier_p;
@@ -228,6 +231,10 @@ module ishex_channel(vdd, vss, inp, inn, vref_e, iref, vtest, outp, outn, el, sh
         I(rn, on) <+ white_noise(4 * `P_K * $temperature * g_rest, "rps");
         I(qp, rp) <+ white_noise(4 * `P_K * $temperature * i_rps / thermal, "rps");
         I(qn, rn) <+ white_noise(4 * `P_K * $temperature * i_rps / thermal, "rps");
+
+        // junctions at the input nodes, to ac ground
+        I(xp, vss) <+ white_noise(noise_junction, "junction");
+        I(xn, vss) <+ white_noise(noise_junction, "junction");
 
         // input noise as a voltage in series with the p gate: a 1 ohm node driven by noise currents
         I(noise, vss) <+ V(noise, vss);

@@ -1,6 +1,7 @@
 * the whole channel in normal operation, as the ac and noise benches drive it
 xdut vdd 0 inp inn vref_e iref vtest outp outn el sh fs tp ishex_channel
 .include %root%/benches/fixture.spice
+.include %root%/benches/noise_sources.spice
 
 * a copy of the frame's pseudo-resistor feed resistor, at 1 V
 %filter%

@@ -313,6 +313,44 @@ def _list(name, words):
     return out
 
 
+def read_densities(path):
+    """Density of every added source, by resistor name, from the lines the control block echoes."""
+    densities = {}
+    for line in Path(path).read_text(errors="replace").splitlines():
+        tokens = line.split()
+        if len(tokens) == 5 and tokens[0] == "junction" or len(tokens) == 3 and tokens[0] == "channel":
+            try:
+                densities[tokens[1]] = float(tokens[-1])
+            except ValueError:
+                continue
+    return densities
+
+
+def source_nodes(path=SOURCES):
+    """The two nodes of every added source, by resistor name, from the include's F lines."""
+    nodes = {}
+    for line in Path(path).read_text().splitlines():
+        tokens = line.split()
+        if len(tokens) == 5 and tokens[0].startswith("f") and tokens[3] == "v" + tokens[0][1:]:
+            nodes["r" + tokens[0][1:]] = (tokens[1], tokens[2])
+    if not nodes:
+        raise ValueError(f"{path}: no added sources")
+    return nodes
+
+
+def input_junction_density(nodes, densities, inputs=("xdut.xp", "xdut.xn")):
+    """Junction noise at each input node, the mean of the two sides (A^2/Hz)."""
+    sides = []
+    for node in inputs:
+        names = [name for name, pair in nodes.items()
+                 if node in pair and not name.startswith(f"r{CHANNEL_GROUP}_")]
+        missing = [name for name in names if name not in densities]
+        if not names or missing:
+            raise ValueError(f"no density for the junctions at {node}: {missing or 'none found'}")
+        sides.append(sum(densities[name] for name in names))
+    return sum(sides) / len(sides)
+
+
 def groups_of(names):
     """Group of every added resistor, by the prefix of its name."""
     groups = {}
