@@ -593,8 +593,10 @@ columns above.
      - the OTA in unity feedback with its outputs swept over +-0.4 V; the low-pass corner of the
        channel's ac run
    * - Noise, followers, supply
-     - white and flicker input noise, follower gain and level shift, supply current
-     - the channel's .noise from 0.5 Hz to 5 kHz, its ac run and operating point
+     - white and flicker input noise, shot noise of the junctions at each input node, follower gain
+       and level shift, supply current
+     - the channel's .noise from 0.5 Hz to 5 kHz with the noise bench's added sources, the
+       junction densities those sources take at the operating point, its ac run and operating point
 
 The model_check bench runs the model and the transistors at the same corner under a 20 mV, 100 MHz
 carrier through 50 ohm on inp, and prints the magnitude of their difference over the transistor

@@ -134,8 +134,9 @@ At 70 C that zero-biased junction is a conductance of about 1.3e-12 S to VCM, th
 pseudo-resistor's, so the input node sits close to VCM at hot corners whatever the output common mode
 does. Its thermal noise, 4kTG, would add about 1.8 uVrms to the input noise at ff_hot by hand
 estimate (current noise integrated through Cin from 0.5 Hz). BSIM4 junctions make no noise in ngspice,
-so the noise bench cannot show it. The reverse-biased junctions of the first fix had shot noise of the
-same order, equally unsimulated.
+so the noise bench could not show it. The reverse-biased junctions of the first fix had shot noise of the
+same order, equally unsimulated. The noise bench now adds that noise, and the switch has become a
+PMOS (see "Noise that .noise leaves out" and "Junction noise of the reset switch" below).
 
 Core sinks and the cmc diode after drawing
 ------------------------------------------
@@ -371,6 +372,14 @@ large share of that conductance. The hand estimate of that junction's noise (1.8
 quadrature to 4.72 uVrms gives 5.05 uVrms, so the model supports the estimate. The noise row is
 judged on .noise and stays listed as not covering the junction.
 
+That explanation was wrong. The reset junction goes to the switch's middle node, which is ac ground,
+so it adds noise but does not set the high-pass corner. Its high-pass corner stayed at 0.586 Hz when
+the junction shrank sixfold (ac, ff_hot, runs a-pres-ac-ff_hot against the review-leak table). What
+the model had and the transistors lacked was the strings' channel noise, which the model gives as the
+thermal noise of the string's whole conductance. With the noise bench's added sources the
+transistors give 5.10 uVrms without the reset junction (OTA 4.72, strings' channel 1.86, string
+junctions 0.48 uVrms, run a-src2-ff_hot), against the model's 5.06 uVrms.
+
 The model check's carrier is too small for the rfi tolerances
 -------------------------------------------------------------
 
@@ -395,3 +404,161 @@ operating point (pseudo-resistor gate 0.581 V against 0.645 V, input common mode
 and the high-pass corner of the fit came out twelve times too high. The file is gone, the bench
 refuses to run without signoff's SPICE_USERINIT_DIR, and ngspice gets OMP_NUM_THREADS=1 from the
 environment.
+
+Noise that .noise leaves out
+----------------------------
+
+ngspice's .noise gives the kit's BSIM4 junction leakage no noise. A pseudo-resistor device (weak
+inversion, Vds near zero) gets about 1/280 of its equilibrium noise 4kT g_ds. Both sit on the OTA
+inputs, where a noise current is integrated on Cf, so the noise row was judged on a figure that
+left them out.
+
+The noise bench now adds every such source as the noise current of a resistor R = 4kT/S, in a loop
+with a zero-volt source and copied onto the device's terminals by a current-controlled current
+source, so that the dc is not loaded. After the operating point the bench reads each device's ibd,
+ibs, gbd, gbs and g_ds and sets the resistors with alter, at the circuit temperature. A junction
+gets S = 2q I coth(qV/2kT), with the model's gmin taken out of I and g. That is 4kT g at zero bias
+and 2q |I| in reverse bias. Every string device also gets 4kT g_ds across its channel. The sources
+cover every junction on xp, xn, xpq, xnq, the strings' nodes and the reset switch's middle node.
+``python3 -m ishex.noise`` writes them from the netlists into benches/noise_sources.spice, and
+tests/test_noise.py fails when a junction on those nodes has no source or the file is out of date.
+The same tests show the method on a bare junction and on a bare string device (verification,
+"Noise that .noise leaves out").
+
+With the reset switch as it was (nfet_01v8, revision a4e9ce0), the bench gave the figures below
+(runs a-src2-tt, a-src2-ss_cold, a-src2-ff_hot). Each group is the rms of its sources alone,
+referred to the input.
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - uVrms, 0.5 Hz to 5 kHz
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Total (noise.vn_uvrms)
+     - 4.43
+     - 4.02
+     - 5.97
+   * - OTA
+     - 4.29
+     - 3.98
+     - 4.72
+   * - Reset switch junctions
+     - 0.27
+     - 0.05
+     - 3.12
+   * - String junctions
+     - 0.04
+     - 0.01
+     - 0.48
+   * - Strings' channel
+     - 1.07
+     - 0.53
+     - 1.86
+   * - Other
+     - 0.16
+     - 0.16
+     - 0.20
+
+.noise alone had given 4.72 uVrms at ff_hot (run a-base-ff_hot). At ff_hot 98 % of the reset
+group's power comes from the x-side drain junction of Mreset_x on each input, 1.6 pS at -4.8 mV.
+
+Junction noise of the reset switch
+----------------------------------
+
+The x-side reset switch (nfet_01v8, W = 0.42 um, L = 0.15 um, body on the middle node) put 3.12
+uVrms on the input at ff_hot through its drain junction (run a-src2-ff_hot). The junctions were
+compared on bare devices at ff and 70 C, each W = 0.42 um with minimal diffusion, and the on
+resistance at ss and 0 C with the source at VCM (0.53 V) and the gate at the rail.
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Reset device
+     - Junction at 5 mV reverse, ff, 70 C
+     - On resistance at ss, 0 C
+     - Result
+   * - nfet_01v8, L = 0.15 um, body on the middle node (as it was)
+     - 8.7 fA, 1.6 pS
+     - 12 kohm
+     - 3.12 uVrms at ff_hot
+   * - nfet_g5v0d10v5, L = 0.5 um
+     - 2.4 fA, 0.44 pS
+     - 92 kohm
+     - rejected, more junction than the lvt PMOS
+   * - pfet_01v8_lvt, L = 0.35 um, n-well on vdd (reverse bias)
+     - 12 fA at 1.45 V reverse, gate at vdd
+     - 9.3 Mohm (body effect)
+     - rejected, see below
+   * - pfet_01v8_lvt, L = 0.35 um, n-well on the middle node
+     - 1.4 fA, 0.26 pS
+     - 350 kohm
+     - adopted
+
+An ideal junction in reverse bias makes half the noise power that it makes at zero bias. At 1.45 V
+reverse with its gate high, the lvt PMOS's drain junction carried 12 fA, 1.3 times its saturation
+current at zero bias (9 fA), so the noise power would only fall to 0.65 of the zero-bias figure.
+The 12 fA would also flow into the input node as dc, and the body effect would raise the on
+resistance to 9.3 Mohm at ss_cold, so the n-well stays on the middle node at zero bias. The PMOS is driven from fs_bar, so it
+opens one inverter delay before Mreset_out and Mreset_mid still closes last. Its 350 kohm on Cin
+(about 20 pF) is a 7 us time constant against the 320 us for which fs is closed (32 cycles at 100
+kHz). The p-well over deep n-well of the former NMOS is no longer needed.
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Figure
+     - nfet_01v8 (before)
+     - pfet_01v8_lvt
+     - Runs
+   * - Noise at ff_hot, uVrms (reset group)
+     - 5.97 (3.12)
+     - 5.32 (1.40)
+     - a-src2-ff_hot, a-pres-noise-ff_hot
+   * - Noise at tt, uVrms (reset group)
+     - 4.43 (0.27)
+     - 4.43 (0.11)
+     - a-src2-tt, a-pres-noise-tt
+   * - Noise at ss_cold, uVrms
+     - 4.02
+     - 4.02
+     - a-src2-ss_cold, a-pres-noise-ss_cold
+   * - Input common mode at ff_hot, mV (noise bench)
+     - 4.8
+     - 12.1
+     - a-src2-ff_hot, a-pres-noise-ff_hot
+   * - Input common mode at ss_cold, mV (noise bench)
+     - -17.0
+     - -17.1
+     - a-src2-ss_cold, a-pres-noise-ss_cold
+   * - Input common mode at ss_cold and ff_hot, mV (ac)
+     - -
+     - -17.2, 12.1
+     - a-pres-ac-ss_cold, a-pres-ac-ff_hot
+   * - Gain at ss_cold and ff_hot, dB (ac)
+     - -
+     - 39.67, 39.66
+     - a-pres-ac-ss_cold, a-pres-ac-ff_hot
+   * - High-pass corner at ss_cold and ff_hot, Hz (ac)
+     - -
+     - 0.029, 0.586
+     - a-pres-ac-ss_cold, a-pres-ac-ff_hot
+   * - Start-up to settled at ss_cold, ms
+     - 0.031
+     - 0.055
+     - a-base-startup-ss_cold, a-pres-startup-ss_cold
+   * - Channel gain and test-mode error at ss_cold
+     - -
+     - 39.67 dB, 0.0001 %
+     - a-pres-channel-ss_cold
+
+The input common mode at ff_hot rose because the smaller junction holds the input node less firmly
+to VCM. The node now follows the output common mode (18.6 mV at ff_hot) through the string, in the
+ratio of the string's conductance to the sum of the string's and the junction's. signoff reported
+the start-up run of the NMOS as not measured, because 0.031 ms looked to it like a figure in another
+unit. The figure is in ms and is the same as the datasheet's.
+

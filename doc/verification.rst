@@ -530,7 +530,92 @@ before the run. The case at 1 gives the figures of the tree as it stands.
      - 0.587
 
 The input_cm row is met in all three cases. A factor of 4 in junction size moves the input node by
-5.3 mV.
+5.3 mV. These runs hold the switch as an NMOS with its body on the middle node. It is now a
+pfet_01v8_lvt with its n-well there, whose junction has about a sixth of the conductance, and
+the input common mode at ff_hot is 12.1 mV (design notes, "Junction noise of the reset switch").
+The target still runs and scales the PMOS's junctions.
+
+Noise that .noise leaves out
+----------------------------
+
+The noise bench adds the junction shot noise and the pseudo-resistors' channel noise that .noise
+omits (design notes, "Noise that .noise leaves out"). tests/test_noise.py runs the method in
+ngspice on bare devices at ff and 70 C, with gmin = 1e-16. Each case holds the device's terminals
+with voltage sources and reads the noise current at 1 kHz through the drain's source. The expected
+density comes from the operating point that the same run prints, and the test compares it with the
+density the added sources make (the total less what .noise gives alone).
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Case
+     - Expected, A^2/Hz
+     - Added sources
+     - .noise alone
+   * - nfet_01v8, W = 0.42 um, drain and source junctions at zero bias
+     - 4kT (g_bd + g_bs) = 7.05e-32
+     - 7.05e-32
+     - 3.8e-35
+   * - the same at 0.5 V reverse bias
+     - 2q \|I_bd + I_bs\| = 4.56e-32
+     - 4.56e-32
+     - 3.8e-35
+   * - pfet_01v8_lvt, W = 0.42 um, L = 2 um, body on the drain, Vds = 0, Vgs = +0.3 V
+     - 4kT (g_ds + g_bs) = 1.416e-31
+     - 1.415e-31
+     - 9.0e-34
+
+The test asks for agreement within 2 %. It also asks that .noise alone stay below 1e-3 of the
+junctions' density and below 5 % of the string device's, which records the gap itself. Two more
+tests check the netlists. One fails when benches/noise_sources.spice differs from what
+``python3 -m ishex.noise`` writes from them. The other fails when a junction of a device on xp, xn,
+xpq, xnq, a string node or the reset switch's middle node has no source, and a device added on xp in
+a copy of the frame gets one.
+
+Well junctions that no netlist carries
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each string PMOS sits in an n-well tied to its body node, so every well-to-substrate junction is
+reverse biased by about VCM and sits on a string node. No netlist carries these junctions, so their
+noise is estimated by hand. The wells are XM1A's on xpq (xnq), two on each of n1, n2 and n3, and
+the others on the OTA output, vgrps, kc and gb. The reset switch's n-well sits on its middle node,
+which Mreset_mid holds at VCM, so that junction adds no noise at the input. The former NMOS's
+p-well over deep n-well also sat on the middle node.
+
+The estimate takes a minimum n-well around one device and its butted tap. The p+ diffusion is 0.42
+by 2.58 um and the tap 0.42 um long, the n-well encloses p+ diffusion by 0.18 um and is at least
+0.84 um wide, which gives 2.8 um^2 and 8.4 um of perimeter. The kit's n-well diode model
+(sky130_fd_pr__model__parasitic__diode_ps2nw, from the kit's ngspice parasitics) gives at 0.55 V
+reverse 17 fA at ff and 70 C, 0.03 fA at tt and 27 C, and under 0.001 fA at ss and 0 C. The shot
+noise at ff_hot is 2qI = 5.6e-33 A^2/Hz for each well. The transfer to the input comes from the
+bench's own sources at ff_hot (run a-pres-noise-ff_hot). A current at the input node gives 1.46e20
+V^2 of input noise power per A^2/Hz of density, and a current between two string nodes gives 2.1e18
+to 3.8e18.
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Wells at ff_hot
+     - Density, A^2/Hz
+     - Both sides, uVrms
+   * - XM1A on xpq and xnq
+     - 5.6e-33 each
+     - 1.3
+   * - two on each of n1, n2, n3
+     - 1.1e-32 each node
+     - 0.4
+   * - kc, gb, vgrps, OTA output
+     - 5.6e-33 each
+     - under 0.01
+
+The wells would add about 1.3 uVrms in quadrature at ff_hot and take the bench's 5.32 uVrms to about
+5.5 uVrms. At tt and ss_cold they add under 0.05 uVrms. Their dc part matters too. The 17 fA that
+each xpq well draws at ff_hot reaches the input node through the filter resistor, where the string
+and the reset junction hold it with about 0.85 pS, so the input common mode at ff_hot would move
+about -20 mV, from 12.1 mV to about -8 mV. The well diode model is one of the kit's older parasitic
+models, not part of its corner set, so these figures are estimates of their order only.
 
 OTA headroom at the output peaks
 --------------------------------

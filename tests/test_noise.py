@@ -186,3 +186,21 @@ def test_a_device_added_on_an_input_gets_a_source(tmp_path):
     frame.lines.append("xunknown xp vss some_cell")
     with pytest.raises(ValueError):
         noise.flatten(subcircuits, top_lines)
+
+
+def test_junction_density_at_the_inputs(tmp_path):
+    nodes = noise.source_nodes()
+    on_inputs = {name: pair for name, pair in nodes.items()
+                 if {"xdut.xp", "xdut.xn"} & set(pair) and not name.startswith("rchannel_")}
+    assert len(on_inputs) == 2
+    log = tmp_path / "run.log"
+    lines = [f"junction {name} -0.0048 -8e-15 {density}" for name, density in zip(sorted(on_inputs), (3e-32, 5e-32))]
+    lines += ["channel rchannel_rpsp_m1a 9e-32", "junction rstring_rpsp_m1a_s 0.002 6e-16 5.7e-33", "junction bad"]
+    log.write_text("\n".join(lines) + "\n")
+    densities = noise.read_densities(log)
+    assert densities["rchannel_rpsp_m1a"] == pytest.approx(9e-32)
+    assert noise.input_junction_density(nodes, densities) == pytest.approx(4e-32)
+
+    log.write_text(lines[0] + "\n")
+    with pytest.raises(ValueError):
+        noise.input_junction_density(nodes, noise.read_densities(log))
