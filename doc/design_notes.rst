@@ -380,6 +380,40 @@ thermal noise of the string's whole conductance. With the noise bench's added so
 transistors give 5.10 uVrms without the reset junction (OTA 4.72, strings' channel 1.86, string
 junctions 0.48 uVrms, run a-src2-ff_hot), against the model's 5.06 uVrms.
 
+The model now carries the junction noise at each input node as a white noise current to ground
+(noise_junction), set to the density that the noise bench's sources take there at the block run's
+operating point. The block run itself includes those sources, so the fit's targets are the full
+figures. With the PMOS reset switch the model and the transistors give the figures below (runs
+a-model-tt, a-model-ss_cold, a-model-ff_hot).
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Transistors with the added sources, uVrms
+     - 4.43
+     - 4.02
+     - 5.32
+   * - Model, uVrms
+     - 4.37
+     - 3.97
+     - 5.29
+   * - noise_junction, A^2/Hz
+     - 5.0e-35
+     - 9.5e-37
+     - 6.7e-33
+   * - Dynamic range on the model, dB
+     - 61.3
+     - 61.5
+     - 59.97
+
+The dyn_range row (a stretch row, at least 60 dB) is now missed at ff_hot by 0.03 dB, because the
+noise it divides by has grown from 5.06 to 5.29 uVrms.
+
 The model check's carrier is too small for the rfi tolerances
 -------------------------------------------------------------
 
