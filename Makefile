@@ -2,7 +2,7 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_TCL = set top_is_subckt 1; set undo_type memory
 CELLS = $(basename $(notdir $(wildcard xschem/*.sch)))
 
-.PHONY: all netlists lvs-netlists rtl schematics channel test check clean
+.PHONY: all netlists lvs-netlists rtl schematics noise-sources channel test check clean
 
 all: netlists lvs-netlists build/lvs/ishex_core.spice build/xschem/ishex_core.spice rtl layout
 
@@ -32,6 +32,10 @@ build/rtl/ishex_seq.vvp: rtl/ishex_seq_cosim.sv rtl/ishex_seq.sv
 # benches run in folders of their own, so the model names the design by its full path
 build/rtl/ishex_seq_model.spice: build/rtl/ishex_seq.vvp
 	printf '.model ishex_seq_cosim d_cosim simulation="ivlng" sim_args=["%s"]\n' "$(CURDIR)/$<" > $@
+
+# the noise bench's added sources, from the netlists
+noise-sources: netlists
+	python3 -m ishex.noise
 
 # the input capacitor array, from its script
 schematics:

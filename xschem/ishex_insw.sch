@@ -19,7 +19,7 @@ T {feedback reset switch} 500 -250 0 0 0.25 0.25 {}
 T {lvt pmos, its n-well on the middle node, so no dc} 860 -50 0 0 0.18 0.18 {}
 T {at x and a sixth of the nmos junction leakage} 860 -32 0 0 0.18 0.18 {}
 T {minimum size, on from fs_bar} 860 -14 0 0 0.18 0.18 {}
-T {as the x side, minimum length} 720 240 0 0 0.18 0.18 {}
+T {minimum length} 720 240 0 0 0.18 0.18 {}
 T {for little channel charge} 720 258 0 0 0.18 0.18 {}
 T {holds the middle at vcm when open} 1020 175 0 0 0.18 0.18 {}
 T {on only after both switches are off} 1020 193 0 0 0.18 0.18 {}

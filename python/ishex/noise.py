@@ -368,7 +368,7 @@ def main(argv=None):
     text = include_text(channel_sources(), "junction and channel noise that .noise leaves out")
     if args.check:
         if SOURCES.read_text() != text:
-            print(f"{SOURCES} is out of date: run python3 -m ishex.noise", file=sys.stderr)
+            print(f"{SOURCES} is out of date: run make noise-sources", file=sys.stderr)
             return 1
         return 0
     SOURCES.write_text(text)
