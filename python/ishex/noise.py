@@ -53,11 +53,6 @@ def shot_density(current, voltage, conductance, temperature_c):
     return 2 * CHARGE * current / math.tanh(x)
 
 
-def channel_density(conductance, temperature_c):
-    """Equilibrium channel noise 4kT·g_ds (A²/Hz)."""
-    return 4 * BOLTZMANN * (temperature_c + KELVIN) * conductance
-
-
 def resistance(density, temperature_c):
     """Resistor whose noise current at the circuit temperature has this density."""
     return 4 * BOLTZMANN * (temperature_c + KELVIN) / density
@@ -290,7 +285,7 @@ def include_text(found, title):
     junctions = [source for source in found if source.kind in "ds"]
     diodes = [source for source in found if source.kind == "a"]
     if diodes:
-        raise ValueError(f"diodes on watched nodes are not handled yet: {[s.device.name for s in diodes]}")
+        raise ValueError(f"no source form for a diode on a watched node: {[s.device.name for s in diodes]}")
     channels = [source for source in found if source.kind == "channel"]
     lines.append("")
     lines.append(".control")
