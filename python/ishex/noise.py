@@ -229,7 +229,10 @@ op
 let noise_temperature = v(noise_temperature)
 let noise_kt = boltz*(noise_temperature + 273.15)
 let noise_vt = noise_kt/echarge
-let noise_gmin = $gmin
+let noise_gmin = 1e-12
+if $?gmin
+  let noise_gmin = $gmin
+end
 let noise_bad = 0
 foreach res $junction_resistors
   set dev = $junction_devices[1]
