@@ -505,7 +505,8 @@ Junction noise of the reset switch
 The x-side reset switch (nfet_01v8, W = 0.42 um, L = 0.15 um, body on the middle node) put 3.12
 uVrms on the input at ff_hot through its drain junction (run a-src2-ff_hot). The junctions were
 compared on bare devices at ff and 70 C, each W = 0.42 um with minimal diffusion, and the on
-resistance at ss and 0 C with the source at VCM (0.53 V) and the gate at the rail.
+resistance at ss and 0 C with the source at VCM (0.53 V) and the gate at the rail. These were
+scratch decks on the kit sections that signoff writes for those corners, not kept in the tree.
 
 .. list-table::
    :header-rows: 1
@@ -536,7 +537,10 @@ An ideal junction in reverse bias makes half the noise power that it makes at ze
 reverse with its gate high, the lvt PMOS's drain junction carried 12 fA, 1.3 times its saturation
 current at zero bias (9 fA), so the noise power would only fall to 0.65 of the zero-bias figure.
 The 12 fA would also flow into the input node as dc, and the body effect would raise the on
-resistance to 9.3 Mohm at ss_cold, so the n-well stays on the middle node at zero bias. The PMOS is driven from fs_bar, so it
+resistance to 9.3 Mohm at ss_cold, so the n-well stays on the middle node at zero bias. A milder
+reverse bias from vref_e (0.3 to 0.4 V above the input node) was not simulated. By estimate its
+saturation current of about 9 fA at ff_hot would flow into each input node and lift the input
+common mode there by about 11 mV, to about 23 mV, past the input_cm limit. The PMOS is driven from fs_bar, so it
 opens one inverter delay before Mreset_out and Mreset_mid still closes last. Its 350 kohm on Cin
 (about 20 pF) is a 7 us time constant against the 320 us for which fs is closed (32 cycles at 100
 kHz). The p-well over deep n-well of the former NMOS is no longer needed.
