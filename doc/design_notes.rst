@@ -539,11 +539,14 @@ current at zero bias (9 fA), so the noise power would only fall to 0.65 of the z
 The 12 fA would also flow into the input node as dc, and the body effect would raise the on
 resistance to 9.3 Mohm at ss_cold, so the n-well stays on the middle node at zero bias. A milder
 reverse bias from vref_e (0.3 to 0.4 V above the input node) was not simulated. By estimate its
-saturation current of about 9 fA at ff_hot would flow into each input node and lift the input
-common mode there by about 11 mV, to about 23 mV, past the input_cm limit. The PMOS is driven from fs_bar, so it
-opens one inverter delay before Mreset_out and Mreset_mid still closes last. Its 350 kohm on Cin
-(about 20 pF) is a 7 us time constant against the 320 us for which fs is closed (32 cycles at 100
-kHz). The p-well over deep n-well of the former NMOS is no longer needed.
+saturation current of about 9 fA at ff_hot would flow into each input node, where only the string
+(about 0.6 pS) would hold it, and lift the input common mode some 15 mV above the output common
+mode of 18.6 mV, past the input_cm limit.
+
+The PMOS is driven from fs_bar, so it opens one inverter delay before Mreset_out, and Mreset_mid
+still closes last. Its 350 kohm on Cin (about 20 pF) is a 7 us time constant against the 320 us for
+which fs is closed (32 cycles at 100 kHz). The p-well over deep n-well of the former NMOS is no
+longer needed.
 
 .. list-table::
    :header-rows: 1
@@ -591,7 +594,7 @@ kHz). The p-well over deep n-well of the former NMOS is no longer needed.
      - a-base-startup-ss_cold, a-pres-startup-ss_cold
    * - Channel gain and test-mode error at ss_cold
      - -
-     - 39.67 dB, 0.0001 %
+     - 39.67 dB, 0.00015 %
      - a-pres-channel-ss_cold
 
 The input common mode at ff_hot rose because the smaller junction holds the input node less firmly
