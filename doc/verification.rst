@@ -533,7 +533,7 @@ The input_cm row is met in all three cases. A factor of 4 in junction size moves
 5.3 mV. These runs hold the switch as an NMOS with its body on the middle node. It is now a
 pfet_01v8_lvt with its n-well there, whose junction has about a sixth of the conductance, and
 the input common mode at ff_hot is 12.1 mV (design notes, "Junction noise of the reset switch").
-The target still runs and scales the PMOS's junctions.
+crossings/scale_junction.py still writes its patch for the PMOS, but the target was not run again.
 
 Noise that .noise leaves out
 ----------------------------
