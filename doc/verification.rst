@@ -574,7 +574,7 @@ xpq, xnq, a string node or the reset switch's middle node has no source, and a d
 a copy of the frame gets one.
 
 Well junctions that no netlist carries
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+--------------------------------------
 
 Each string PMOS sits in an n-well tied to its body node, so every well-to-substrate junction is
 reverse biased by about VCM and sits on a string node. No netlist carries these junctions, so their
