@@ -596,6 +596,10 @@ longer needed.
      - -
      - 39.67 dB, 0.00015 %
      - a-pres-channel-ss_cold
+   * - RFI shift at tt and ff_hot, mV
+     - 0.766, 0.675 (datasheet, extracted)
+     - 0.766, 0.676
+     - a-pres-rfi-tt, a-pres-rfi-ff_hot
 
 The input common mode at ff_hot rose because the smaller junction holds the input node less firmly
 to VCM. The node now follows the output common mode (18.6 mV at ff_hot) through the string, in the
