@@ -8,7 +8,7 @@ T {iref diode and cascoded copies} -60 -470 0 0 0.25 0.25 {}
 T {vbpc and vbnc references} 640 -470 0 0 0.25 0.25 {}
 T {vcm generator} 1160 -470 0 0 0.25 0.25 {}
 T {rps gate bias replica} -60 230 0 0 0.25 0.25 {}
-T {isolates vbn from the bench pin} -10 -154 0 0 0.18 0.18 {}
+T {isolates nref from the bench pin} -10 -154 0 0 0.18 0.18 {}
 T {cascode, sink vds} 10 -10 0 0 0.18 0.18 {}
 T {iref diode, two sink fingers} -10 138 0 1 0.18 0.18 {}
 T {8 unit fingers, 4.5 uA: matching} 310 -292 0 1 0.18 0.18 {}
@@ -18,7 +18,7 @@ T {4.5 uA} 330 138 0 0 0.18 0.18 {}
 T {sets the tail source vds} 690 -292 0 1 0.18 0.18 {}
 T {1 uA} 710 138 0 0 0.18 0.18 {}
 T {copies mp2, no start-up loop} 910 -292 0 0 0.18 0.18 {}
-T {1.5x wide: cascode headroom} 890 138 0 1 0.18 0.18 {}
+T {long: sink vds over the degeneration} 890 138 0 1 0.18 0.18 {}
 T {0.5 uA} 1210 -292 0 0 0.18 0.18 {}
 T {strong inversion, vcm minuend} 1190 138 0 1 0.18 0.18 {}
 T {weak inversion follower} 1450 -72 0 0 0.18 0.18 {}
@@ -35,17 +35,24 @@ T {1:1} 1050 408 0 0 0.18 0.18 {}
 T {1:1} 1050 728 0 0 0.18 0.18 {}
 T {dominant pole of the replica loop} 575 632 0 0 0.18 0.18 {}
 T {wire load estimates} 0 870 0 0 0.25 0.25 {}
+T {degenerated sink reference} 1600 -470 0 0 0.25 0.25 {}
+T {one tail finger, 0.57 uA} 1710 -292 0 0 0.18 0.18 {}
+T {holds the sink vds} 1710 -12 0 0 0.18 0.18 {}
+T {two sink fingers} 1550 138 0 0 0.18 0.18 {}
+T {18 sink resistors} 1710 178 0 0 0.18 0.18 {}
 N -160 -400 320 -400 {}
 N 320 -400 700 -400 {}
 N 700 -400 900 -400 {}
 N 900 -400 1200 -400 {}
 N 1200 -400 1440 -400 {}
+N 1440 -400 1700 -400 {}
 N -160 200 0 200 {}
 N 0 200 320 200 {}
 N 320 200 700 200 {}
 N 700 200 900 200 {}
 N 900 200 1200 200 {}
 N 1200 200 1440 200 {}
+N 1440 200 1700 200 {}
 N 320 -350 320 -320 {}
 N 320 -400 320 -350 {}
 N 700 -350 700 -320 {}
@@ -186,6 +193,18 @@ N 300 990 400 990 {}
 N 400 990 500 990 {}
 N 500 990 600 990 {}
 N 600 990 700 990 {}
+N 1700 -400 1700 -350 {}
+N 1700 -350 1700 -320 {}
+N 1700 -290 1700 -130 {}
+N 1700 -130 1700 -70 {}
+N 1700 -130 1820 -130 {}
+N 1820 -130 1900 -130 {}
+N 1820 -130 1820 110 {}
+N 1740 110 1820 110 {}
+N 1700 -40 1800 -40 {}
+N 1700 -10 1700 35 {}
+N 1700 35 1700 80 {}
+N 1640 110 1700 110 {}
 C {devices/iopin.sym} -160 -400 0 1 {name=p1 lab=vdd}
 C {devices/iopin.sym} -160 200 0 1 {name=p2 lab=vss}
 C {devices/ipin.sym} -80 -280 0 0 {name=p3 lab=iref}
@@ -193,7 +212,7 @@ C {devices/opin.sym} 1560 0 0 0 {name=p4 lab=vcm}
 C {devices/opin.sym} 400 450 0 1 {name=p5 lab=vgrps}
 C {devices/opin.sym} 560 -120 0 0 {name=p6 lab=vbp}
 C {devices/opin.sym} 800 -150 0 0 {name=p7 lab=vbpc}
-C {devices/opin.sym} -100 -130 0 1 {name=p8 lab=vbn}
+C {devices/opin.sym} 1900 -130 0 0 {name=p8 lab=vbn}
 C {devices/opin.sym} 1000 -150 0 0 {name=p9 lab=vbnc}
 C {sky130_fd_pr/res_high_po.sym} 0 -190 0 0 {name=RI W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -20 -40 0 0 {name=MN0C L=4 W=32 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
@@ -205,7 +224,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 340 -320 0 1 {name=MP1 L=2 W=40 nf=8 mult=1 model
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 110 0 0 {name=MN2 L=8 W=64 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 720 -320 0 1 {name=MP2 L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 880 -320 0 0 {name=MP3 L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 110 0 1 {name=MN3 L=1 W=0.9 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 110 0 1 {name=MN3 L=5 W=0.9 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1180 -320 0 0 {name=MP4 L=2 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1220 110 0 1 {name=MN4 L=20 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 -100 0 0 {name=MN5 L=2 W=64 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
@@ -239,13 +258,13 @@ C {devices/lab_pin.sym} 320 -255 0 0 {name=l7 sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} 280 -190 0 0 {name=l8 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 280 -40 0 0 {name=l9 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 320 35 0 0 {name=l10 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 660 110 0 0 {name=l11 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 660 110 0 0 {name=l11 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 1160 -320 0 0 {name=l12 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1200 -100 0 0 {name=l13 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 1400 110 0 0 {name=l14 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1400 110 0 0 {name=l14 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} -60 300 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -60 780 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -40 700 0 0 {name=l17 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} -40 700 0 0 {name=l17 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 0 450 0 0 {name=l18 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} 240 630 0 0 {name=l19 sig_type=std_logic lab=g2}
 C {devices/lab_pin.sym} 560 630 3 0 {name=l20 sig_type=std_logic lab=vss}
@@ -261,3 +280,15 @@ C {devices/lab_pin.sym} 500 930 0 1 {name=l29 sig_type=std_logic lab=g2}
 C {devices/lab_pin.sym} 600 930 0 1 {name=l30 sig_type=std_logic lab=rd}
 C {devices/lab_pin.sym} 700 930 0 1 {name=l31 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} -60 990 0 0 {name=l32 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 -320 0 0 {name=MP5 L=2 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 -40 0 0 {name=MN7C L=4 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1720 110 0 1 {name=MN7 L=8 W=32 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1700 170 0 0 {name=R7 W=1.41 L=390 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1660 -320 0 0 {name=l34 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 1660 -40 0 0 {name=l35 sig_type=std_logic lab=vbnc}
+C {devices/lab_pin.sym} 1800 -40 0 1 {name=l36 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1640 110 0 0 {name=l37 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1680 170 0 0 {name=l38 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1700 35 0 1 {name=l39 sig_type=std_logic lab=n7}
+C {devices/lab_pin.sym} 1700 140 0 1 {name=l40 sig_type=std_logic lab=s7}
+C {devices/lab_pin.sym} -100 -130 0 0 {name=l33 sig_type=std_logic lab=nref}

@@ -8,7 +8,8 @@ T {wire and well load estimates} -420 220 0 0 0.25 0.25 {}
 T {load 3 uA, long for flicker noise} -380 -435 0 0 0.2 0.2 {}
 T {same density as the tail cascode} -380 -315 0 0 0.2 0.2 {}
 T {long cascode for gain, weak inversion} -370 -50 0 0 0.2 0.2 {}
-T {sink 9 uA, low flicker, 16 um fingers near the taps} -380 65 0 0 0.2 0.2 {}
+T {sink 10 uA, low flicker, 16 um fingers near the taps} -380 65 0 0 0.2 0.2 {}
+T {5 kohm, 55 mV: less noise, more output resistance} -460 130 0 0 0.2 0.2 {}
 T {tail source, 24 fingers of 0.5 uA} 120 -435 0 0 0.2 0.2 {}
 T {short, small tail capacitance} 120 -315 0 0 0.2 0.2 {}
 T {inversion coefficient 1 to 3} -75 -135 0 0 0.2 0.2 {}
@@ -26,10 +27,8 @@ N 480 -450 480 -420 {}
 N 480 -480 480 -450 {}
 N 0 -450 0 -420 {}
 N 0 -480 0 -450 {}
-N -480 80 -480 110 {}
-N -480 110 -480 170 {}
-N 480 80 480 110 {}
-N 480 110 480 170 {}
+N -480 80 -430 80 {}
+N 430 80 480 80 {}
 N -480 -330 -480 -300 {}
 N 480 -330 480 -300 {}
 N 0 -330 0 -300 {}
@@ -98,6 +97,8 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 -200 0 1 {name=MP2 L=3 W=180 nf=12 mult=1
 C {sky130_fd_pr/diode.sym} 300 310 0 0 {name=DW lvs_ignore=open model=model__parasitic__diode_ps2dn area=1000 perim=130 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -500 80 0 0 {name=MS1 L=8 W=576 nf=36 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 80 0 1 {name=MS2 L=8 W=576 nf=36 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} -480 140 0 0 {name=RS1 W=1.41 L=21.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 480 140 0 1 {name=RS2 W=1.41 L=21.7 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -500 -80 0 0 {name=MC1 L=4 W=96 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -80 0 1 {name=MC2 L=4 W=96 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -500 -420 0 0 {name=ML1 L=8 W=30 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -135,6 +136,12 @@ C {devices/lab_pin.sym} 0 280 0 1 {name=l20 sig_type=std_logic lab=lp}
 C {devices/lab_pin.sym} 100 280 0 1 {name=l21 sig_type=std_logic lab=ln}
 C {devices/lab_pin.sym} 300 280 0 1 {name=l22 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -460 340 0 0 {name=l23 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -430 80 0 1 {name=l24 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 430 80 0 0 {name=l25 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -500 140 0 0 {name=l26 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 500 140 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -480 110 0 1 {name=l28 sig_type=std_logic lab=s1}
+C {devices/lab_pin.sym} 480 110 0 0 {name=l29 sig_type=std_logic lab=s2}
 N -210 -200 -210 -170 {}
 N -210 -110 -100 -110 {}
 N -100 -110 -100 -230 {}
