@@ -3,6 +3,7 @@ set size(pair)    {180 3 12}
 set size(tail)    {120 2 24}
 set size(tailc)   {24 0.5 4}
 set size(sink)    {576 8 18}
+set size(degen)   {1.41 21.7}
 set size(casn)    {96 4 8}
 set size(load)    {30 8 6}
 set size(casp)    {12 1 2}
@@ -99,7 +100,7 @@ snap internal
 
 # ota devices
 lassign $size(sink) w l nf
-set sinkrows {MS1 8.5 MS2 28.5 MS3 49.5 MS4 69.5}
+set sinkrows {MS1A 8.5 MS2A 28.5 MS2B 49.5 MS1B 69.5}
 foreach {name y} $sinkrows {
     mos $name nfet_01v8_lvt [expr {$w / 2.0}] $l $nf 80 $y
 }
@@ -238,31 +239,61 @@ gbar MLC2 top {0 1} [expr {[gx MLC2 0] - 0.5}] [expr {[gx MLC2 1] + 0.5}]
 v2 146 $ygc
 
 # the sinks take four rows of 16 um fingers, because a 32 um finger puts its middle more than
-# 15 um from the substrate taps (LU.2). Drains alternate in a row, and the order flips each row.
+# 15 um from the substrate taps (LU.2). MS1 takes the outer rows and MS2 the inner ones, so that
+# each row has its own source bar for its degeneration resistor.
 lassign $size(sink) w l nf
-set oddA {}; set oddB {}
-foreach k [steps 1 [expr {$nf - 1}] 2] {
-    if {(($k - 1) / 2) % 2 == 0} { lappend oddA $k } else { lappend oddB $k }
-}
-set sx1 [expr {[sx MS1 0] - 0.3}]
-set sx2 [expr {[sx MS1 $nf] + 0.3}]
-set flip 0
+set odd [steps 1 [expr {$nf - 1}] 2]
+set sx1 [expr {[sx MS1A 0] - 0.3}]
+set sx2 [expr {[sx MS1A $nf] + 0.3}]
 foreach {name y} $sinkrows {
-    set fpk [expr {$flip ? $oddB : $oddA}]
-    set fnk [expr {$flip ? $oddA : $oddB}]
-    set flip [expr {1 - $flip}]
-    sbar $name [expr {$y - 4}] $fpk $sx1 $sx2 1.0
-    sbar $name $y $fnk $sx1 $sx2 1.0
-    sbar $name [expr {$y + 4}] [steps 0 $nf 2] 1.8 [expr {$name eq "MS3" ? 236.0 : $sx2}] 1.0
-    v1 [ringl $name] [expr {$y + 4}]
-    v1 [ringr $name] [expr {$y + 4}]
+    if {[string match MS1* $name]} {
+        sbar $name [expr {$y - 4}] $odd $sx1 $sx2 1.0
+    } else {
+        sbar $name $y $odd $sx1 $sx2 1.0
+    }
+    sbar $name [expr {$y + 4}] [steps 0 $nf 2] $sx1 $sx2 1.0
+    hw m2 [expr {$y - 6}] 1.8 [expr {[ringl $name] + 0.3}]
+    v1 [ringl $name] [expr {$y - 6}]
 }
 
+# source bars to the resistors: s1 on metal3 at x = 8, s2 at x = 6
+vw m3 8 12.6 73.5 0.6
+foreach y {12.5 73.5} { v2 8 $y }
+vw m3 6 32.5 53.5 0.6
+foreach y {32.5 53.5} { v2 6 $y }
+
+# degeneration resistors left of the spine, the lower end of RS1 and of RS2 on the source bars
+lassign $size(degen) rw rl
+foreach {name y} {RS1 24 RS2 58} {
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 \
+        w $rw l $rl nx 1 guard 1 viagl 100 viagr 100]
+    load ishex_core
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent -3um [q $y]um
+    identify $name
+    set ends($name) [list [expr {$y - $rl / 2.0 - 0.7}] [expr {$y + $rl / 2.0 + 0.7}]]
+}
+foreach {name xs} {RS1 8 RS2 6} {
+    lassign $ends($name) low high
+    v1 -3 [expr {$low - 0.45}]
+    vw m2 -3 [expr {$low - 0.75}] [expr {$low + 0.75}] 0.6
+    v2 -3 [expr {$low + 0.45}]
+    hw m3 [expr {$low + 0.45}] -3.3 [expr {$xs + 0.3}] 0.6
+    v1 -3 $high
+    v1 -1.73 $high
+    hw m2 $high -3.3 2.5 0.6
+}
+# the capacitor bottoms to the rail
+hw m2 53.5 156.5 236.0 1.0
+vw m3 158 53.5 79 0.6
+v2 158 53.5
+v2 158 79
+
 # sink gates (vbn) on a plate over the facing contact rows of each row pair, the two plates joined on metal3
-set gx1 [expr {[gx MS1 0] - 0.5}]
-set gx2 [expr {[gx MS1 [expr {$nf - 1}]] + 0.5}]
+set gx1 [expr {[gx MS1A 0] - 0.5}]
+set gx2 [expr {[gx MS1A [expr {$nf - 1}]] + 0.5}]
 set plates {}
-foreach {lower upper} {MS1 MS2 MS3 MS4} {
+foreach {lower upper} {MS1A MS2A MS2B MS1B} {
     rect m2 $gx1 [expr {[padtop $lower] - 0.2}] $gx2 [expr {[padbot $upper] + 0.2}]
     foreach j [steps 0 [expr {$nf - 1}]] {
         v1 [gx $lower $j] [padtop $lower]
@@ -279,9 +310,9 @@ hw m2 79 1.8 262 1.2
 
 # fp and fn down from the pair through the cascodes to the sinks
 vw m3 40 4.5 116 0.6
-foreach y {4.5 24.5 45.5 65.5 89 116} { v2 40 $y }
+foreach y {4.5 65.5 89 116} { v2 40 $y }
 vw m3 120 8.5 124 0.6
-foreach y {8.5 28.5 49.5 69.5 89 124} { v2 120 $y }
+foreach y {28.5 49.5 89 124} { v2 120 $y }
 
 # nmos cascodes
 lassign $size(casn) w l nf

@@ -224,7 +224,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 340 -320 0 1 {name=MP1 L=2 W=40 nf=8 mult=1 model
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 110 0 0 {name=MN2 L=8 W=64 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 720 -320 0 1 {name=MP2 L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 880 -320 0 0 {name=MP3 L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 110 0 1 {name=MN3 L=5 W=0.9 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 110 0 1 {name=MN3 L=3.5 W=0.9 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1180 -320 0 0 {name=MP4 L=2 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1220 110 0 1 {name=MN4 L=20 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 -100 0 0 {name=MN5 L=2 W=64 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
