@@ -203,6 +203,120 @@ The input common mode of the worst samples still lies 50 to 67 mV below VCM. A C
 sinks, whose current is three times the loads', would cut the spread by about three, but it changes
 the drawn core and its common-mode loop.
 
+Open-loop gain and the folding sinks
+------------------------------------
+
+The OTA gave 74.9 to 75.2 dB of open-loop gain against the 80 dB of the gain budget (stab, extracted
+core). An operating-point run of the open-loop copy at tt put the PMOS side at about 2.1 Gohm and the
+NMOS side at about 50 Mohm, so the PMOS load cascode (L = 1 um) was not the limit. The folding node
+was: the sinks, in weak inversion at Vds = 0.143 V, had gm/gds = 81, and the pair's drains add
+0.55 uS. The sinks also gave 53 % of the input noise power at ff_hot (2.42 uVrms each, 70 % of it
+thermal), because their gm is 2.3 times the pair's.
+
+Each sink now has a 5 kohm res_high_po (W = 1.41 um, L = 21.7 um) in its source, 54 mV at 10.2 uA
+(tt), so gm R is about 1.3. That multiplies the sink's output resistance by about 2.3 and divides its
+flicker current noise by about 5. At ff_hot (noise, schematic core) each sink now gives 1.07 uVrms
+and its resistor 0.99 uVrms, against 2.42 uVrms for the sink alone before. The sinks' gate no longer comes from the iref diode, because the
+vgrps generator, the vcm follower and the two references also hang on that node. A copy of the tail
+source (MP5, four 5 um fingers at L = 4 um, 1.0 uA) feeds a cascoded diode MN7 of a tenth of a sink's
+width over R7, ten times RS1, and that node is the vbn port. The old node is nref inside the bias
+block. Because MP5 copies the tail, the sinks track the tail and the loads over the corners, and the
+output common mode moves by 27 mV over the three corners, as it did before. The vbnc diode MN3 went from L = 1 um
+to 3.75 um, so that the sinks keep their Vds over the resistor. The sinks are drawn in whole rows,
+MS1 in the outer two and MS2 in the inner two, each row with its own source bar, and the resistors
+sit left of the vss spine.
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Figure (bench, core)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Open-loop gain, dB (stab, extracted)
+     - 80.99
+     - 80.65
+     - 81.12
+   * - Phase margin, differential / common mode, deg (stab, extracted)
+     - 79.7 / 65.6
+     - 82.1 / 71.1
+     - 79.2 / 58.7
+   * - Gain, dB (ac, extracted)
+     - 39.76
+     - 39.75
+     - 39.76
+   * - Input common mode against VCM, mV (ac, extracted)
+     - 9.6
+     - -12.8
+     - 3.5
+   * - Input noise, uVrms (noise, extracted)
+     - 3.42
+     - not run
+     - 3.81
+   * - Input range, mVpp (thd, extracted)
+     - not run
+     - 12.26
+     - not run
+   * - NMOS cascode over Vdsat at the low peak, mV (headroom, schematic)
+     - 37
+     - 28
+     - 40
+   * - Sink and cascode Vds at the low peak, U_T (headroom, schematic)
+     - 9.3
+     - 9.1
+     - 9.0
+
+Before the change the same benches gave 75.05, 75.20 and 74.86 dB (stab), 4.72 uVrms at ff_hot
+(noise) and 13.61 mVpp (thd at ss_cold). The channel bench at tt gives 79.95 uW against 78.3 uW (MP5 adds 1.8 uW) and a
+test-mode gain error of 0.0016 %. The output common mode peak at ss_cold is 2.2 mV.
+
+The closed-loop gain stays 0.25 dB below 40 dB, outside the review's 40 +- 0.2 dB. The OTA's outputs
+sit 0.10 dB low (1/(A beta) with beta about 1/120), and the followers with their 2 pF loads take
+another 0.15 dB, a gain of 0.983 against the 0.995 of the budget (ac deck with a probe on op and on,
+extracted, 39.90 dB at the OTA outputs at all three corners). Reaching 39.8 dB through the OTA alone
+would take at least 86 dB.
+
+The degeneration takes its 54 mV from the NMOS cascode's margin at the output's low peak (37 mV
+left at tt, against 95 mV before), so a die whose output common mode sits low loses range. Over the
+30 mismatch samples of the thd bench at ss_cold (extracted core, the run of `make review-thd`) the
+input common mode spreads from -63 to +37 mV, and three samples fall below 10 mVpp: 6.28 mVpp
+(sample 21, -63 mV), 8.57 mVpp (sample 10, -52 mV) and 9.15 mVpp (sample 26, -61 mV). The worst
+sample gave 11.52 mVpp before, and the output common mode peak stays within 8.4 mV. The 80 dB of
+the gain budget and the input range over mismatch therefore compete for the same 35 to 55 mV at the
+low peak. A CMFB that narrows the common-mode spread (see the section on the output common mode
+over mismatch) would let both hold.
+
+The attempts, in scratch decks of the open-loop copy and in the benches named:
+
+1. The resistors with vbnc unchanged left the sinks at Vds = 0.089 V, and the gain fell to 72.5 dB
+   (tt). Below about 6 U_T the sinks' gds still follows exp(-Vds/U_T).
+2. Longer NMOS cascodes (L = 8 and 16 um at W = 96 um) raised their gm/gds from 160 to 178 and 196
+   only. The gain rose by 0.04 dB at L = 8 um and fell by 0.8 dB at L = 16 um, because the sinks' Vds
+   fell by the larger Vgs. At equal current density L = 8 um gave gm/gds 171 against 168. Kept at
+   L = 4 um.
+3. MN3 at L = 5 um gave 81.66 to 81.83 dB (stab, extracted) and 3.81 uVrms (noise, ff_hot), but the
+   headroom bench left the NMOS cascode 7 to 13 mV (2.3 to 2.6 U_T) above Vdsat at the low peak, and
+   the input range fell to 11.85 mVpp (thd, ss_cold). At L = 3.5 um: 80.47 to 80.75 dB and 12.73
+   mVpp.
+4. A sweep of the resistor (1.8 to 5 kohm) against MN3 gave about the same gain, 80.5 to 80.9 dB,
+   wherever the cascode keeps 40 to 50 mV at the low peak. At ff_hot 2.8 kohm cost 0.19 uVrms of
+   noise and 1.8 kohm 0.31 uVrms. The 5 kohm resistor is kept for its noise.
+5. MP5 as a single 5 um finger at L = 2 um (0.57 uA) tracked the tail within 6 mV of output common
+   mode over the corners, but its own mismatch spread the input common mode of 30 samples (thd,
+   ss_cold, extracted) from -77 to +96 mV, and the worst sample kept 4.0 mVpp of input range. Two
+   fingers at L = 2 um gave -74 to +69 mV and 5.3 mVpp.
+6. The sinks' gate taken from the iref side of a resistor in series with the iref diode (nine RS1)
+   needs no extra branch and spread the input common mode over 30 samples only from -78 to +14 mV
+   (ac, ss_cold), but MN0's 32 um fingers and the sinks' 16 um fingers sit in different model bins,
+   the resistor ratio had to be 11.6 instead of 9, and the output common mode then moved 36 mV over
+   the corners (-26.5 mV at ss_cold in the open-loop copy). Dropped.
+7. MP5 at L = 8 um (four 5 um fingers) and 6 um (three) carried 13 to 22 % less than the tail
+   fingers' share, and that ratio moved by 5 to 7 % between corners. At L = 4 um it moves by 0.5 %.
+8. MP2 and MP3 1.5 times wide raise vbpc, which gives the tail cascode 53 mV more at ss_cold, but the
+   loads lose 45 mV of Vds, their gds rises 2.7 times and the gain fell by 0.86 dB. The tail cascode
+   is therefore unchanged (about 0.1 V over Vdsat at ss_cold in the open-loop copy).
+
 Cosimulation bridge
 -------------------
 

@@ -36,10 +36,10 @@ T {1:1} 1050 728 0 0 0.18 0.18 {}
 T {dominant pole of the replica loop} 575 632 0 0 0.18 0.18 {}
 T {wire load estimates} 0 870 0 0 0.25 0.25 {}
 T {degenerated sink reference} 1600 -470 0 0 0.25 0.25 {}
-T {one tail finger, 0.57 uA} 1710 -292 0 0 0.18 0.18 {}
+T {four 5 um fingers at L = 4 um, 1 uA: matching} 1710 -292 0 0 0.18 0.18 {}
 T {holds the sink vds} 1710 -12 0 0 0.18 0.18 {}
-T {two sink fingers} 1550 138 0 0 0.18 0.18 {}
-T {18 sink resistors} 1710 178 0 0 0.18 0.18 {}
+T {sets the sinks at ten times its current} 1550 138 0 0 0.18 0.18 {}
+T {10 x RS1} 1710 178 0 0 0.18 0.18 {}
 N -160 -400 320 -400 {}
 N 320 -400 700 -400 {}
 N 700 -400 900 -400 {}
@@ -224,7 +224,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 340 -320 0 1 {name=MP1 L=2 W=40 nf=8 mult=1 model
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 110 0 0 {name=MN2 L=8 W=64 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 720 -320 0 1 {name=MP2 L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 880 -320 0 0 {name=MP3 L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 110 0 1 {name=MN3 L=3.5 W=0.9 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 110 0 1 {name=MN3 L=3.75 W=0.9 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1180 -320 0 0 {name=MP4 L=2 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1220 110 0 1 {name=MN4 L=20 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 -100 0 0 {name=MN5 L=2 W=64 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
@@ -280,10 +280,10 @@ C {devices/lab_pin.sym} 500 930 0 1 {name=l29 sig_type=std_logic lab=g2}
 C {devices/lab_pin.sym} 600 930 0 1 {name=l30 sig_type=std_logic lab=rd}
 C {devices/lab_pin.sym} 700 930 0 1 {name=l31 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} -60 990 0 0 {name=l32 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 -320 0 0 {name=MP5 L=2 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 -40 0 0 {name=MN7C L=4 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1720 110 0 1 {name=MN7 L=8 W=32 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 1700 170 0 0 {name=R7 W=1.41 L=390 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 -320 0 0 {name=MP5 L=4 W=20 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 -40 0 0 {name=MN7C L=4 W=32 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1720 110 0 1 {name=MN7 L=8 W=57.76 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1700 170 0 0 {name=R7 W=1.41 L=217 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1660 -320 0 0 {name=l34 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1660 -40 0 0 {name=l35 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 1800 -40 0 1 {name=l36 sig_type=std_logic lab=vss}
