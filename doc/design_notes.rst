@@ -207,24 +207,24 @@ Open-loop gain and the folding sinks
 ------------------------------------
 
 The OTA gave 74.9 to 75.2 dB of open-loop gain against the 80 dB of the gain budget (stab, extracted
-core). An operating-point run of the open-loop copy at tt put the PMOS side at about 2.1 Gohm and the
-NMOS side at about 50 Mohm, so the PMOS load cascode (L = 1 um) was not the limit. The folding node
-was: the sinks, in weak inversion at Vds = 0.143 V, had gm/gds = 81, and the pair's drains add
+core). An operating-point run of the open-loop copy at tt put the PMOS side at about 2.1 Gohm and
+the NMOS side at about 50 Mohm, so the PMOS load cascode (L = 1 um) was not the limit. The folding
+node was: the sinks, in weak inversion at Vds = 0.143 V, had gm/gds = 81, and the pair's drains add
 0.55 uS. The sinks also gave 53 % of the input noise power at ff_hot (2.42 uVrms each, 70 % of it
 thermal), because their gm is 2.3 times the pair's.
 
 Each sink now has a 5 kohm res_high_po (W = 1.41 um, L = 21.7 um) in its source, 54 mV at 10.2 uA
-(tt), so gm R is about 1.3. That multiplies the sink's output resistance by about 2.3 and divides its
-flicker current noise by about 5. At ff_hot (noise, schematic core) each sink now gives 1.07 uVrms
-and its resistor 0.99 uVrms, against 2.42 uVrms for the sink alone before. The sinks' gate no longer comes from the iref diode, because the
-vgrps generator, the vcm follower and the two references also hang on that node. A copy of the tail
-source (MP5, four 5 um fingers at L = 4 um, 1.0 uA) feeds a cascoded diode MN7 of a tenth of a sink's
-width over R7, ten times RS1, and that node is the vbn port. The old node is nref inside the bias
-block. Because MP5 copies the tail, the sinks track the tail and the loads over the corners, and the
-output common mode moves by 27 mV over the three corners, as it did before. The vbnc diode MN3 went from L = 1 um
-to 3.75 um, so that the sinks keep their Vds over the resistor. The sinks are drawn in whole rows,
-MS1 in the outer two and MS2 in the inner two, each row with its own source bar, and the resistors
-sit left of the vss spine.
+(tt), so gm R is about 1.3. That multiplies the sink's output resistance by about 2.3 and divides
+its flicker current noise by about 5. At ff_hot (noise, schematic core) each sink now gives 1.07
+uVrms and its resistor 0.99 uVrms, against 2.42 uVrms for the sink alone before. The sinks' gate no
+longer comes from the iref diode, because the vgrps generator, the vcm follower and the two
+references also hang on that node. A copy of the tail source (MP5, four 5 um fingers at L = 4 um,
+1.0 uA) feeds a cascoded diode MN7 of a tenth of a sink's width over R7, ten times RS1, and that
+node is the vbn port. The old node is nref inside the bias block. Because MP5 copies the tail, the
+sinks track the tail and the loads over the corners, and the output common mode moves by 27 mV over
+the three corners, as it did before. The vbnc diode MN3 went from L = 1 um to 3.75 um, so that the
+sinks keep their Vds over the resistor. The sinks are drawn in whole rows, MS1 in the outer two and
+MS2 in the inner two, each row with its own source bar, and the resistors sit left of the vss spine.
 
 .. list-table::
    :header-rows: 1
@@ -268,13 +268,14 @@ sit left of the vss spine.
      - 9.0
 
 Before the change the same benches gave 75.05, 75.20 and 74.86 dB (stab), 4.72 uVrms at ff_hot
-(noise) and 13.61 mVpp (thd at ss_cold). The channel bench at tt gives 79.95 uW against 78.3 uW (MP5 adds 1.8 uW) and a
-test-mode gain error of 0.0016 %. The output common mode peak at ss_cold is 2.2 mV.
+(noise) and 13.61 mVpp (thd at ss_cold). The channel bench at tt gives 79.95 uW against 78.3 uW (MP5
+adds 1.8 uW) and a test-mode gain error of 0.0016 %. The output common mode peak at ss_cold is 2.2
+mV.
 
 The closed-loop gain stays 0.25 dB below 40 dB, outside the review's 40 +- 0.2 dB. The OTA's outputs
-sit 0.10 dB low (1/(A beta) with beta about 1/120), and the followers with their 2 pF loads take
+sit 0.09 dB low (1/(A beta) with beta about 1/120), and the followers with their 2 pF loads take
 another 0.15 dB, a gain of 0.983 against the 0.995 of the budget (ac deck with a probe on op and on,
-extracted, 39.90 dB at the OTA outputs at all three corners). Reaching 39.8 dB through the OTA alone
+extracted, 39.91 dB at the OTA outputs at all three corners). Reaching 39.8 dB through the OTA alone
 would take at least 86 dB.
 
 The degeneration takes its 54 mV from the NMOS cascode's margin at the output's low peak (37 mV
