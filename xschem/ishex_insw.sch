@@ -18,7 +18,8 @@ T {at every corner} 460 208 0 0 0.18 0.18 {}
 T {feedback reset switch} 500 -250 0 0 0.25 0.25 {}
 T {lvt pmos, its n-well on the middle node, so no dc} 860 -50 0 0 0.18 0.18 {}
 T {at x and a sixth of the nmos junction leakage} 860 -32 0 0 0.18 0.18 {}
-T {minimum size, on from fs_bar} 860 -14 0 0 0.18 0.18 {}
+T {two 1 um fingers round one drain on x, on from} 860 -14 0 0 0.18 0.18 {}
+T {fs_bar: 61 deg with S_fs closed at ss_cold} 860 4 0 0 0.18 0.18 {}
 T {minimum length} 720 240 0 0 0.18 0.18 {}
 T {for little channel charge} 720 258 0 0 0.18 0.18 {}
 T {holds the middle at vcm when open} 1020 175 0 0 0.18 0.18 {}
@@ -168,8 +169,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 0 2 1 {name=Mreset_x
 L=0.35
-W=0.42
-nf=1
+W=2
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
