@@ -722,3 +722,26 @@ ratio of the string's conductance to the sum of the string's and the junction's.
 the start-up run of the NMOS as not measured, because 0.031 ms looked to it like a figure in another
 unit. The figure is in ms and is the same as the datasheet's.
 
+
+The PMOS reset switch and the fast-settle loop
+----------------------------------------------
+
+With the reset switch on x turned into a minimum pfet_01v8_lvt (W = 0.42 um, L = 0.35 um), the
+differential loop with S_fs closed kept only 41.0 deg of phase margin at ss_cold against 82.1 deg
+with the NMOS (stab, run me-stab0). In that state the switch closes the loop from the OTA output
+to x, whose 20 pF of Cin it charges, and at ss_cold the PMOS sees only about 0.53 V of gate drive,
+so its resistance puts a pole near the loop's 320 kHz crossover. Two 1 um fingers round one shared
+drain on x give 61.5 deg, four give 71.8 deg and eight 77.9 deg (runs me-stab-a, -b, -c), while one
+finger of 1 um or 1.4 um in a pair gives 50.0 and 55.1 deg (me-stab-d, -e). The two-finger switch
+was kept, because its single drain keeps the junction on x small: the noise bench gives 4.41 uVrms at
+ff_hot with it (reset part 1.09 uVrms, run me-noise-a) and 4.52 uVrms with four fingers (reset part
+1.51 uVrms, run me-noise-b).
+
+The followers' gain
+-------------------
+
+After the OTA reached 80 dB the channel's gain stayed at 39.76 dB, because the output followers
+gave 0.983. Their input device at L = 1 um had g_ds at 1/62 of g_m (1.14 against 70.8 uS at tt).
+At L = 4 um with four times the width, and the current source at L = 4 um with twice the width, the
+follower gives 0.9951 to 0.9958 over the three corners and keeps 153 mV over V_dsat at the source at
+a 0.78 V input at ss_cold (run me-sf), and the gain rises to 39.86 to 39.87 dB (ac, run me-ac1).
