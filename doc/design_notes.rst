@@ -745,3 +745,21 @@ gave 0.983. Their input device at L = 1 um had g_ds at 1/62 of g_m (1.14 against
 At L = 4 um with four times the width, and the current source at L = 4 um with twice the width, the
 follower gives 0.9951 to 0.9958 over the three corners and keeps 153 mV over V_dsat at the source at
 a 0.78 V input at ss_cold (run me-sf), and the gain rises to 39.86 to 39.87 dB (ac, run me-ac1).
+
+Start-up of the pseudo-resistor gate bias
+-----------------------------------------
+
+The replica loop that sets vgrps settles with a time constant of C nU_T / I, where C is the gate
+capacitance on vgrps and I the replica's current. Every replica finger carries the current of one
+string finger (about 55 fA at tt), so the loop cannot be faster than the gate capacitance of one
+finger over its own transconductance, about 1.5 ms for the W = 0.42 um, L = 2 um finger, and with
+CG and the strings' gates on the node it is slower again. On the bias cell alone after a 10 us supply
+ramp, vgrps comes within 10 mV of its operating point at 2.54 ms at tt and 1.69 ms at ff_hot, and
+not within 3 ms at ss_cold (run me-vgs, base). Two attempts did not help. Four and ten times the
+loop's output stage (MG5 and MQ4 in parallel copies) overshoot to 0.85 V and 1.69 V at tt, because
+the nodes inside the loop (rd, q) then lag the faster vgrps, and the only pull-down is MG5's few
+picoamperes, so vgrps is not within 10 mV of its operating point by 3 ms. Four copies without CG
+settle in 1.68, 2.20 and 1.69 ms at tt, ss_cold and ff_hot (run me-vgs, k4c0), still over 1 ms
+before the strings' gates load the node. A faster replica needs more current per finger, which
+means a shorter finger or more fingers in each string for the same conductance, and so a new
+pseudo-resistor.
