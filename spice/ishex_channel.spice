@@ -16,7 +16,7 @@ xcup xp tpl sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * an 8 MHz low-pass keeps the carrier off the pseudo-resistor, whose first device would rectify it
 xrfp xp xpq vss sky130_fd_pr__res_high_po w=0.35 l=110
 xcqp xpq vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xrpsp xpq op vgrps vss ishex_pseudores
+xrpsp xpq op vgrps vss fs ishex_pseudores
 xsfp vdd vss op outp vbp ishex_sf
 
 * negative side, whose test plate stays on vss
@@ -26,7 +26,7 @@ xcfn xn on sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcun xn tnl sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xrfn xn xnq vss sky130_fd_pr__res_high_po w=0.35 l=110
 xcqn xnq vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xrpsn xnq on vgrps vss ishex_pseudores
+xrpsn xnq on vgrps vss fs ishex_pseudores
 xsfn vdd vss on outn vbp ishex_sf
 
 * wire load estimates
