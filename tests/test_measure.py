@@ -386,3 +386,46 @@ def test_mean_current_null_rejects_bad_input():
         measure.mean_current_null(inner, np.abs(means) + 1e-18)
     with pytest.raises(ValueError):
         measure.mean_current_null(inner, (inner - 0.502) * (inner - 0.508))
+
+
+def test_window_phasors_follow_a_growing_tone():
+    time = uneven_time(10e-3, 20000)
+    frequency = 2e3
+    amplitude = 1 - np.exp(-time / 1e-3)
+    signal = 0.3 + amplitude * np.cos(2 * math.pi * frequency * time + 0.4)
+    ends = np.array([2e-3, 5e-3, 10e-3])
+    phasors = measure.window_phasors(time, signal, frequency, ends)
+    assert np.abs(phasors[-1]) == pytest.approx(1 - math.exp(-10), rel=1e-3)
+    assert np.angle(phasors[-1]) == pytest.approx(0.4, abs=1e-3)
+    assert np.all(np.diff(np.abs(phasors)) > 0)
+    means = measure.window_phasors(time, signal, frequency, ends, harmonic=0)
+    assert means[1:] == pytest.approx(0.3, abs=1e-3)
+    with pytest.raises(ValueError):
+        measure.window_phasors(time, signal, frequency, [0.2e-3])
+    with pytest.raises(ValueError):
+        measure.window_phasors(time, signal, frequency, [11e-3])
+
+
+def test_settled_from_takes_the_last_excursion():
+    ends = np.linspace(0, 1, 11)
+    values = np.array([0, 5, 0, 0, 5, 0.5, 0, 0.2, 0, 0, 0])
+    assert measure.settled_from(ends, values, 0.0, 1.0) == pytest.approx(0.5)
+    assert measure.settled_from(ends, values * 0, 0.0, 1.0) == pytest.approx(0.0)
+    assert measure.settled_from(ends, 1j * values, 0.0, 1.0) == pytest.approx(0.5)
+    with pytest.raises(ValueError):
+        measure.settled_from(ends, np.where(ends == 1, 5.0, values), 0.0, 1.0)
+
+
+def test_final_value_refuses_a_moving_record():
+    time = np.linspace(0, 10e-3, 10001)
+    settled = 0.5 + 0.1 * np.exp(-time / 0.5e-3)
+    assert measure.final_value(time, settled, 1e-3, 1e-4) == pytest.approx(0.5, abs=1e-6)
+    creeping = 0.5 + 0.1 * time
+    with pytest.raises(ValueError):
+        measure.final_value(time, creeping, 1e-3, 1e-5)
+    tone = 0.1 * np.cos(2 * math.pi * 5e3 * time)
+    assert measure.final_value(time, tone, 1e-3, 1e-3, frequency=5e3) == pytest.approx(0.1, rel=1e-4)
+    with pytest.raises(ValueError):
+        measure.final_value(time, tone * (1 + 10 * time), 1e-3, 1e-3, frequency=5e3)
+    with pytest.raises(ValueError):
+        measure.final_value(time, settled, 6e-3, 1e-4)

@@ -460,3 +460,84 @@ def mean_current_null(levels, means):
         if len(inside) == 1:
             zero = inside[0]
     return float(zero)
+
+
+def _running_integral(time, signal, omega):
+    """Integral of signal exp(-j omega t) from the first sample, at any times inside the record.
+
+    Each step between samples is a straight line and is integrated exactly, as in fourier."""
+    left = time[:-1]
+    slope = np.diff(signal) / np.diff(time)
+    offset = signal[:-1] - slope * left
+
+    def piece(index, t):
+        if omega == 0:
+            return offset[index] * t + slope[index] * t**2 / 2
+        return np.exp(-1j * omega * t) * ((offset[index] + slope[index] * t) / (-1j * omega) + slope[index] / omega**2)
+
+    steps = np.arange(time.size - 1)
+    cumulative = np.concatenate(([0], np.cumsum(piece(steps, time[1:]) - piece(steps, left))))
+
+    def at(t):
+        index = np.clip(np.searchsorted(time, t, side="right") - 1, 0, time.size - 2)
+        return cumulative[index] + piece(index, t) - piece(index, time[index])
+
+    return at
+
+
+def window_phasors(time, signal, frequency, ends, harmonic=1):
+    """Phasor of a harmonic (harmonic 0: the mean) over the one period that ends at each of ends."""
+    time, signal = _series(time, np.asarray(signal, dtype=float))
+    if frequency <= 0:
+        raise ValueError("frequency must be positive")
+    ends = np.asarray(ends, dtype=float)
+    period = 1 / frequency
+    if ends.size == 0 or ends.min() - period < time[0] - 1e-9 * period or ends.max() > time[-1]:
+        raise ValueError("every window must lie inside the record")
+    integral = _running_integral(time, signal, 2 * math.pi * frequency * harmonic)
+    starts = np.maximum(ends - period, time[0])
+    total = (integral(ends) - integral(starts)) / period
+    return total if harmonic == 0 else 2 * total
+
+
+def settled_from(ends, values, final, band):
+    """First window end from which every later value lies within band of final.
+
+    values may be complex (phasors); the distance is then the magnitude of the difference.
+    A last value outside the band raises: the record ends before the settling."""
+    ends = np.asarray(ends, dtype=float)
+    values = np.asarray(values)
+    if ends.ndim != 1 or ends.shape != values.shape or ends.size == 0:
+        raise ValueError("ends and values must be 1-D arrays of one length")
+    if band <= 0:
+        raise ValueError("band must be positive")
+    outside = np.flatnonzero(np.abs(values - final) > band)
+    if outside.size == 0:
+        return float(ends[0])
+    if outside[-1] == ends.size - 1:
+        raise ValueError("the last window is still outside the band")
+    return float(ends[outside[-1] + 1])
+
+
+def final_value(time, signal, span, drift, frequency=None):
+    """Mean (or phasor at frequency) over the last span of the record, checked against the span before.
+
+    The two readings may differ by at most drift (a magnitude, relative to the last reading
+    for a phasor); a record that is still moving raises, so no final value is taken from it."""
+    time, signal = _series(time, np.asarray(signal, dtype=float))
+    if span <= 0 or drift <= 0:
+        raise ValueError("span and drift must be positive")
+    stop = time[-1]
+    if stop - 2 * span < time[0]:
+        raise ValueError("the record is shorter than two spans")
+    if frequency is None:
+        readings = [period_mean(time, signal, begin, begin + span, 1 / span) for begin in (stop - 2 * span, stop - span)]
+        change = abs(readings[1] - readings[0])
+    else:
+        readings = [fourier(time, signal, frequency, begin, begin + span) for begin in (stop - 2 * span, stop - span)]
+        if readings[1] == 0:
+            raise ValueError("the signal carries no tone at the end of the record")
+        change = abs(readings[1] - readings[0]) / abs(readings[1])
+    if change > drift:
+        raise ValueError(f"the record still moves by {change:.3g} over its last span")
+    return readings[1]
