@@ -21,10 +21,12 @@ T {gb keeps the dc of vg} 30 430 0 1 0.2 0.2 {}
 T {second pair, half the swing each} 30 510 0 1 0.2 0.2 {}
 T {vg from the bias replica} 60 -40 0 0 0.2 0.2 {}
 T {precharge from vg while fs is closed} 80 1220 0 0 0.25 0.25 {}
-T {minimum size for the least channel charge: gb opens within 3 mV of vg,} 840 1300 0 0 0.2 0.2 {}
-T {the small chain nodes about 20 mV below, which they regain in ms} 840 1318 0 0 0.2 0.2 {}
-T {own p-wells, on vg and on the node: at rest no junction sees dc,} 840 1420 0 0 0.2 0.2 {}
+T {minimum size for the least channel charge: gb opens within 2 mV of vg,} 840 1300 0 0 0.2 0.2 {}
+T {the small chain nodes about 5 mV below, which they regain in ms} 840 1318 0 0 0.2 0.2 {}
+T {gb pair in own p-wells, on vg and on gb: at rest no junction sees dc,} 840 1420 0 0 0.2 0.2 {}
 T {and back to back they leak alike in both half-waves of the gate swing} 840 1438 0 0 0.2 0.2 {}
+T {chain nodes swing less: p-well on vg alone, which keeps} 840 1340 0 0 0.2 0.2 {}
+T {the operating point converging at ss_cold} 840 1358 0 0 0.2 0.2 {}
 N 320 -30 320 0 {}
 N 320 100 320 130 {}
 N 320 170 320 200 {}
@@ -109,9 +111,6 @@ N 340 1290 340 1320 {}
 N 540 1290 540 1320 {}
 N 740 1290 740 1320 {}
 N 140 1440 140 1470 {}
-N 340 1440 340 1470 {}
-N 540 1440 540 1470 {}
-N 740 1440 740 1470 {}
 C {devices/iopin.sym} 440 -60 0 0 {name=p1 lab=a}
 C {devices/iopin.sym} 440 760 0 0 {name=p2 lab=b}
 C {devices/ipin.sym} 160 0 0 0 {name=p3 lab=vg}
@@ -185,15 +184,3 @@ C {sky130_fd_pr/nfet_01v8.sym} 120 1440 0 0 {name=Mpre_gb_node L=0.15 W=0.42 nf=
 C {devices/lab_pin.sym} 140 1410 0 1 {name=l42 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 100 1440 0 0 {name=l43 sig_type=std_logic lab=fs}
 C {devices/lab_pin.sym} 140 1470 0 1 {name=l44 sig_type=std_logic lab=gb}
-C {sky130_fd_pr/nfet_01v8.sym} 320 1440 0 0 {name=Mpre_kb_node L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 340 1410 0 1 {name=l45 sig_type=std_logic lab=vg}
-C {devices/lab_pin.sym} 300 1440 0 0 {name=l46 sig_type=std_logic lab=fs}
-C {devices/lab_pin.sym} 340 1470 0 1 {name=l47 sig_type=std_logic lab=kb}
-C {sky130_fd_pr/nfet_01v8.sym} 520 1440 0 0 {name=Mpre_kc_node L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 1410 0 1 {name=l48 sig_type=std_logic lab=vg}
-C {devices/lab_pin.sym} 500 1440 0 0 {name=l49 sig_type=std_logic lab=fs}
-C {devices/lab_pin.sym} 540 1470 0 1 {name=l50 sig_type=std_logic lab=kc}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1440 0 0 {name=Mpre_kd_node L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 740 1410 0 1 {name=l51 sig_type=std_logic lab=vg}
-C {devices/lab_pin.sym} 700 1440 0 0 {name=l52 sig_type=std_logic lab=fs}
-C {devices/lab_pin.sym} 740 1470 0 1 {name=l53 sig_type=std_logic lab=kd}
