@@ -22,7 +22,7 @@ T {second pair, half the swing each} 30 510 0 1 0.2 0.2 {}
 T {vg from the bias replica} 60 -40 0 0 0.2 0.2 {}
 T {precharge from vg while fs is closed} 80 1220 0 0 0.25 0.25 {}
 T {minimum size for the least channel charge: gb opens within 2 mV of vg,} 840 1300 0 0 0.2 0.2 {}
-T {the small chain nodes about 5 mV below, which they regain in ms} 840 1318 0 0 0.2 0.2 {}
+T {the small chain nodes about 5 mV below, little charge against gb's 0.5 pF} 840 1318 0 0 0.2 0.2 {}
 T {gb pair in own p-wells, on vg and on gb: at rest no junction sees dc,} 840 1420 0 0 0.2 0.2 {}
 T {and back to back they leak alike in both half-waves of the gate swing} 840 1438 0 0 0.2 0.2 {}
 T {chain nodes swing less: p-well on vg alone, which keeps} 840 1340 0 0 0.2 0.2 {}
