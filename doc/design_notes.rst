@@ -63,6 +63,70 @@ share holds both within 20 mV, and the leak path is not the cause. The pump is n
 in the pending list. At the pump's worst the input node sits 31 mV below VCM only while the output
 swings its full 0.5 Vpp, and the input range at tt_hot is 16.3 mVpp (crossings-blocks).
 
+The pseudo-resistor gate's dc path
+----------------------------------
+
+The gate of the output-side device (gb) and the nodes of its leak chain (kb, kc, kd) are held only
+by the four L = 16 um diodes, about 1.1e12 ohm each at tt and 3.6e13 ohm at ss_cold. After power-up
+gb took seconds to reach vgrps. Each string now has minimum nfet_01v8 switches from vg to gb, kb, kc
+and kd, driven by the channel's fs pin, so the gate and the chain start from vg at power-up and at
+every entry. On opening, gb sits within 2 mV of vg and the chain nodes about 5 mV below it (a string
+alone at VCM, tt and ss_cold, scratch decks).
+
+The first switches had their p-well on vg. Under the rps bench's swing gb moves 205 mVpp against vg,
+so the switch's drain junction conducted on one half-wave only and lifted gb's mean by about 10 mV:
+the pump went from -30.6 to -44.6 mV at tt_hot and from +19.4 to +22.6 mV at tt_cold
+(build/runs/b-rps-pre). gb now has a second switch whose p-well sits on gb, so the two junctions are
+back to back and leak alike in both half-waves. The same pair on the chain nodes left the ac bench's
+operating point without a solution at ss_cold with gmin = 1e-17 (source stepping failed, and the run
+went on to report 39.67 dB as -9.7 dB), so the chain nodes, whose swing is smaller, keep one switch
+each with its p-well on vg.
+
+The switches act in time, not in an operating point. With fs open the operating point of normal
+operation still leaves gb and the chain to the solver, so the ac bench's high-pass corner at ss_cold
+still moves with gmin (see "Lower gmin" in the verification record and the figures below).
+Tightening reltol to 1e-4 or below made that operating point fail altogether at ss_cold.
+
+The pump with the precharge, rps bench at tt_hot and tt_cold (scratch decks except where a run is
+named):
+
+- gate pair and a pair on every chain node: -33.5 and +23.6 mV (build/runs/b-rps-pair);
+- gate pair alone, no chain switches: -34.9 mV at tt_hot;
+- gate pair, chain nodes on one switch each (kept): -35.8 mV at tt_hot;
+- gb on one switch with its p-well on gb, W = 0.42 um, chain pairs: -24.0 and +19.1 mV;
+- the same with W = 2 um: -15.6 and +8.8 mV.
+
+The last two hold both ends of the temperature range within 20 mV because a forward-biased junction
+on gb pulls the gate down on its high half-waves, more strongly at hot. That balance rests on the
+kit's junction model against the channel's subthreshold current, the trade that was given up for the
+reset switch (see "S_fs junction leakage"), so it was not kept. At tt_cold the bench's two readings
+still differ (+30.2 mV at 1.4 to 1.6 s, +23.6 mV at 1.8 to 2 s with the pairs), because the chain
+settles over seconds there.
+
+Start-up with a signal
+----------------------
+
+The startup bench used to apply no signal and read each waveform against its own last sample, so a
+channel held in its shorted state passed, and its 0.695 ms at tt was the closing transient of the
+electrode switch. It now drives a 1 mV peak, 20 kHz differential tone from power-up and times the
+state pin's entry into normal operation, the tone's phasor on the output within 1 % of its final
+value, and the common modes, vcm, vgrps and both pseudo-resistor gates within 10 mV of theirs. The
+tone crosses zero at the clock edge that opens fs, because a tone caught at its peak leaves the output
+an offset of up to 50 mV per side, and the gate 0.41 of it, for the length of the high-pass.
+
+The final bias values come from a copy of the bias block on a steady supply, read at the run's
+operating point. An op command ahead of the transient is no way to get them: d_cosim runs its
+simulation once per session, and the transient after it then reports mismatched port counts.
+
+The channel misses the 1 ms (build/runs/b-startup-c3, tt and ss_cold). The state pin reads normal at
+0.855 ms and the tone is at its final gain from 0.907 ms, but vgrps settles within 10 mV of its
+operating point only at 3.8 ms (tt) and 5.9 ms (ss_cold), and each gate is precharged at the entry to
+the vgrps of that moment, then held 90 mV (tt) and 104 mV (ss_cold) below the final value to the end
+of the 8 ms run. The replica loop that sets vgrps runs on a few picoamperes into the gate of its
+96-finger replica and the 200 fF MIM. In a scratch run of the bias block alone at tt, vgrps was 36 mV
+short at 0.85 ms; with the MIM shrunk to 8 fF it was 13 mV short, and at ss_cold it then overshot to
+0.52 V against 0.47 V and was still 11 mV off at 4 ms. The bias block is not changed here.
+
 The input-side device rectifies the carrier
 -------------------------------------------
 
