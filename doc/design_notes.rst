@@ -92,11 +92,15 @@ named):
 
 - gate pair and a pair on every chain node: -33.5 and +23.6 mV (build/runs/b-rps-pair);
 - gate pair alone, no chain switches: -34.9 mV at tt_hot;
-- gate pair, chain nodes on one switch each (kept): -35.8 mV at tt_hot;
+- gate pair, chain nodes on one switch each (kept): -35.8 and +18.7 mV (build/runs/b-rps-c3);
 - gb on one switch with its p-well on gb, W = 0.42 um, chain pairs: -24.0 and +19.1 mV;
 - the same with W = 2 um: -15.6 and +8.8 mV.
 
-The last two hold both ends of the temperature range within 20 mV because a forward-biased junction
+With the kept switches the other crossings give -14.6 (ss_cold_1v98), -12.4 (ff_hot_1v62), -10.8
+(ff_hot_rc_high) and -15.1 mV (ss_cold_rc_low) (build/runs/b-rps-c3-rest), and the main corners
++12.9 (tt), -15.0 (ss_cold) and -11.9 mV (ff_hot) (build/runs/b-rps-c3-main).
+
+The last two attempts hold both ends of the temperature range within 20 mV because a forward-biased junction
 on gb pulls the gate down on its high half-waves, more strongly at hot. That balance rests on the
 kit's junction model against the channel's subthreshold current, the trade that was given up for the
 reset switch (see "S_fs junction leakage"), so it was not kept. At tt_cold the bench's two readings
