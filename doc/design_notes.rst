@@ -107,6 +107,20 @@ reset switch (see "S_fs junction leakage"), so it was not kept. At tt_cold the b
 still differ (+30.2 mV at 1.4 to 1.6 s, +23.6 mV at 1.8 to 2 s with the pairs), because the chain
 settles over seconds there.
 
+Well junctions on the string's floating nodes
+---------------------------------------------
+
+The kit's transistor models carry no well-to-substrate junction, so no run shows the leak of the
+n-wells that sit on floating nodes: the inner elements' wells on n1 to n3, the leak diodes' wells on
+kc and the gate-side diode's well on gb. In scratch rps runs at tt_hot with these wells estimated
+by the deep n-well diode model (as the OTA's tail well is), 25 um2 on gb, 50 um2 on kc and 9 um2 on
+each of n1 to n3, the pump went from -35.8 mV to +110 mV, with +107 mV at tt_cold. The wells on gb
+and kc alone gave +127 mV, with gb 139 mV below vgrps and vgrps itself pulled from 0.837 to 0.706 V
+by the seven strings' leak current; the wells on n1 to n3 alone left every copy carrying current one
+way (null below -100 mV). That model leaks 0.27 fA, 20 fA and 6.5 pA from 25 um2 at 0.6 V at 0, 27
+and 70 C. The p-well of the gate-side precharge switch, over deep n-well on the supply, adds about
+26 fA into gb at 70 C by the same kind of estimate. None of this is in the channel's figures.
+
 Start-up with a signal
 ----------------------
 
