@@ -100,12 +100,13 @@ With the kept switches the other crossings give -14.6 (ss_cold_1v98), -12.4 (ff_
 (ff_hot_rc_high) and -15.1 mV (ss_cold_rc_low) (build/runs/b-rps-c3-rest), and the main corners
 +12.9 (tt), -15.0 (ss_cold) and -11.9 mV (ff_hot) (build/runs/b-rps-c3-main).
 
-The last two attempts hold both ends of the temperature range within 20 mV because a forward-biased junction
-on gb pulls the gate down on its high half-waves, more strongly at hot. That balance rests on the
+The last two attempts pull the gate down through a junction on gb that conducts on its high
+half-waves, and the wider one holds both ends of the temperature range within 20 mV. That balance
+rests on the
 kit's junction model against the channel's subthreshold current, the trade that was given up for the
 reset switch (see "S_fs junction leakage"), so it was not kept. At tt_cold the bench's two readings
-still differ (+30.2 mV at 1.4 to 1.6 s, +23.6 mV at 1.8 to 2 s with the pairs), because the chain
-settles over seconds there.
+still differ (+24.0 mV at 1.4 to 1.6 s and +18.7 mV at 1.8 to 2 s with the kept switches), because
+the chain settles over seconds there.
 
 Well junctions on the string's floating nodes
 ---------------------------------------------
