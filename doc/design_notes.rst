@@ -141,7 +141,8 @@ The channel misses the 1 ms (build/runs/b-startup-c3, tt and ss_cold). The state
 0.855 ms and the tone is at its final gain from 0.907 ms, but vgrps settles within 10 mV of its
 operating point only at 3.8 ms (tt) and 5.9 ms (ss_cold), and each gate is precharged at the entry to
 the vgrps of that moment, then held 90 mV (tt) and 104 mV (ss_cold) below the final value to the end
-of the 8 ms run. The replica loop that sets vgrps runs on a few picoamperes into the gate of its
+of the 8 ms run. At ff_hot (build/runs/b-startup-c3-ff) vgrps is still 13.7 mV short at 8 ms, and the
+gates, which the faster leak chain drags along, 24.7 mV. The replica loop that sets vgrps runs on a few picoamperes into the gate of its
 96-finger replica and the 200 fF MIM. In a scratch run of the bias block alone at tt, vgrps was 36 mV
 short at 0.85 ms; with the MIM shrunk to 8 fF it was 13 mV short, and at ss_cold it then overshot to
 0.52 V against 0.47 V and was still 11 mV off at 4 ms. The bias block is not changed here.
