@@ -94,14 +94,16 @@ named):
 - gate pair alone, no chain switches: -34.9 mV at tt_hot;
 - gate pair, chain nodes on one switch each (kept): -35.8 and +18.7 mV (build/runs/b-rps-c3);
 - gb on one switch with its p-well on gb, W = 0.42 um, chain pairs: -24.0 and +19.1 mV;
-- the same with W = 2 um: -15.6 and +8.8 mV.
+- the same with W = 2 um: -15.6 and +8.8 mV;
+- that W = 2 um switch alone on gb, chain nodes on one switch each: -16.6 and +7.1 mV, and the ac
+  bench's high-pass corner at ss_cold moves by +1.15 % from gmin = 1e-16 to 1e-17.
 
 With the kept switches the other crossings give -14.6 (ss_cold_1v98), -12.4 (ff_hot_1v62), -10.8
 (ff_hot_rc_high) and -15.1 mV (ss_cold_rc_low) (build/runs/b-rps-c3-rest), and the main corners
 +12.9 (tt), -15.0 (ss_cold) and -11.9 mV (ff_hot) (build/runs/b-rps-c3-main).
 
-The last two attempts pull the gate down through a junction on gb that conducts on its high
-half-waves, and the wider one holds both ends of the temperature range within 20 mV. That balance
+The last three attempts pull the gate down through a junction on gb that conducts on its high
+half-waves, and the wider ones hold both ends of the temperature range within 20 mV. That balance
 rests on the
 kit's junction model against the channel's subthreshold current, the trade that was given up for the
 reset switch (see "S_fs junction leakage"), so it was not kept. At tt_cold the bench's two readings
