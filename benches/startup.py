@@ -1,6 +1,4 @@
-"""Post step of the startup bench: time from the supply ramp until the channel is in normal
-operation, carries the electrode tone at its final gain, and its common modes and bias nodes
-have reached their final values."""
+"""Post step of the startup bench: time from the supply ramp until the channel is settled, signal included."""
 
 import os
 import sys
