@@ -96,7 +96,9 @@ named):
 - gb on one switch with its p-well on gb, W = 0.42 um, chain pairs: -24.0 and +19.1 mV;
 - the same with W = 2 um: -15.6 and +8.8 mV;
 - that W = 2 um switch alone on gb, chain nodes on one switch each: -16.6 and +7.1 mV, and the ac
-  bench's high-pass corner at ss_cold moves by +1.15 % from gmin = 1e-16 to 1e-17.
+  bench's high-pass corner at ss_cold moves by +1.15 % from gmin = 1e-16 to 1e-17. The other corners
+  give +13.8 (tt), -17.4 (ss_cold), -5.5 (ff_hot), -17.2 (ss_cold_1v98), -6.2 (ff_hot_1v62), -4.1
+  (ff_hot_rc_high) and -17.1 mV (ss_cold_rc_low).
 
 With the kept switches the other crossings give -14.6 (ss_cold_1v98), -12.4 (ff_hot_1v62), -10.8
 (ff_hot_rc_high) and -15.1 mV (ss_cold_rc_low) (build/runs/b-rps-c3-rest), and the main corners
