@@ -60,6 +60,21 @@ fstring_rpsp_m4n_d xdut.xframe.xrpsp.kc xdut.xframe.xrpsp.kd vstring_rpsp_m4n_d 
 rstring_rpsp_m4p_d nstring_rpsp_m4p_d 0 1e15
 vstring_rpsp_m4p_d nstring_rpsp_m4p_d 0 0
 fstring_rpsp_m4p_d xdut.xframe.xrpsp.gb xdut.xframe.xrpsp.kd vstring_rpsp_m4p_d 1
+rstring_rpsp_mpre_gb_vg_s nstring_rpsp_mpre_gb_vg_s 0 1e15
+vstring_rpsp_mpre_gb_vg_s nstring_rpsp_mpre_gb_vg_s 0 0
+fstring_rpsp_mpre_gb_vg_s xdut.xframe.vgrps xdut.xframe.xrpsp.gb vstring_rpsp_mpre_gb_vg_s 1
+rstring_rpsp_mpre_kb_vg_s nstring_rpsp_mpre_kb_vg_s 0 1e15
+vstring_rpsp_mpre_kb_vg_s nstring_rpsp_mpre_kb_vg_s 0 0
+fstring_rpsp_mpre_kb_vg_s xdut.xframe.vgrps xdut.xframe.xrpsp.kb vstring_rpsp_mpre_kb_vg_s 1
+rstring_rpsp_mpre_kc_vg_s nstring_rpsp_mpre_kc_vg_s 0 1e15
+vstring_rpsp_mpre_kc_vg_s nstring_rpsp_mpre_kc_vg_s 0 0
+fstring_rpsp_mpre_kc_vg_s xdut.xframe.vgrps xdut.xframe.xrpsp.kc vstring_rpsp_mpre_kc_vg_s 1
+rstring_rpsp_mpre_kd_vg_s nstring_rpsp_mpre_kd_vg_s 0 1e15
+vstring_rpsp_mpre_kd_vg_s nstring_rpsp_mpre_kd_vg_s 0 0
+fstring_rpsp_mpre_kd_vg_s xdut.xframe.vgrps xdut.xframe.xrpsp.kd vstring_rpsp_mpre_kd_vg_s 1
+rstring_rpsp_mpre_gb_node_d nstring_rpsp_mpre_gb_node_d 0 1e15
+vstring_rpsp_mpre_gb_node_d nstring_rpsp_mpre_gb_node_d 0 0
+fstring_rpsp_mpre_gb_node_d xdut.xframe.xrpsp.gb xdut.xframe.vgrps vstring_rpsp_mpre_gb_node_d 1
 rstring_rpsn_m1a_s nstring_rpsn_m1a_s 0 1e15
 vstring_rpsn_m1a_s nstring_rpsn_m1a_s 0 0
 fstring_rpsn_m1a_s xdut.xframe.xnq xdut.xframe.xrpsn.m1 vstring_rpsn_m1a_s 1
@@ -96,6 +111,21 @@ fstring_rpsn_m4n_d xdut.xframe.xrpsn.kc xdut.xframe.xrpsn.kd vstring_rpsn_m4n_d 
 rstring_rpsn_m4p_d nstring_rpsn_m4p_d 0 1e15
 vstring_rpsn_m4p_d nstring_rpsn_m4p_d 0 0
 fstring_rpsn_m4p_d xdut.xframe.xrpsn.gb xdut.xframe.xrpsn.kd vstring_rpsn_m4p_d 1
+rstring_rpsn_mpre_gb_vg_s nstring_rpsn_mpre_gb_vg_s 0 1e15
+vstring_rpsn_mpre_gb_vg_s nstring_rpsn_mpre_gb_vg_s 0 0
+fstring_rpsn_mpre_gb_vg_s xdut.xframe.vgrps xdut.xframe.xrpsn.gb vstring_rpsn_mpre_gb_vg_s 1
+rstring_rpsn_mpre_kb_vg_s nstring_rpsn_mpre_kb_vg_s 0 1e15
+vstring_rpsn_mpre_kb_vg_s nstring_rpsn_mpre_kb_vg_s 0 0
+fstring_rpsn_mpre_kb_vg_s xdut.xframe.vgrps xdut.xframe.xrpsn.kb vstring_rpsn_mpre_kb_vg_s 1
+rstring_rpsn_mpre_kc_vg_s nstring_rpsn_mpre_kc_vg_s 0 1e15
+vstring_rpsn_mpre_kc_vg_s nstring_rpsn_mpre_kc_vg_s 0 0
+fstring_rpsn_mpre_kc_vg_s xdut.xframe.vgrps xdut.xframe.xrpsn.kc vstring_rpsn_mpre_kc_vg_s 1
+rstring_rpsn_mpre_kd_vg_s nstring_rpsn_mpre_kd_vg_s 0 1e15
+vstring_rpsn_mpre_kd_vg_s nstring_rpsn_mpre_kd_vg_s 0 0
+fstring_rpsn_mpre_kd_vg_s xdut.xframe.vgrps xdut.xframe.xrpsn.kd vstring_rpsn_mpre_kd_vg_s 1
+rstring_rpsn_mpre_gb_node_d nstring_rpsn_mpre_gb_node_d 0 1e15
+vstring_rpsn_mpre_gb_node_d nstring_rpsn_mpre_gb_node_d 0 0
+fstring_rpsn_mpre_gb_node_d xdut.xframe.xrpsn.gb xdut.xframe.vgrps vstring_rpsn_mpre_gb_node_d 1
 
 * channel
 rchannel_rpsp_m1a nchannel_rpsp_m1a 0 1e15
@@ -134,6 +164,21 @@ fchannel_rpsp_m4n xdut.xframe.xrpsp.kd xdut.xframe.xrpsp.kc vchannel_rpsp_m4n 1
 rchannel_rpsp_m4p nchannel_rpsp_m4p 0 1e15
 vchannel_rpsp_m4p nchannel_rpsp_m4p 0 0
 fchannel_rpsp_m4p xdut.xframe.xrpsp.kd xdut.xframe.xrpsp.gb vchannel_rpsp_m4p 1
+rchannel_rpsp_mpre_gb_vg nchannel_rpsp_mpre_gb_vg 0 1e15
+vchannel_rpsp_mpre_gb_vg nchannel_rpsp_mpre_gb_vg 0 0
+fchannel_rpsp_mpre_gb_vg xdut.xframe.vgrps xdut.xframe.xrpsp.gb vchannel_rpsp_mpre_gb_vg 1
+rchannel_rpsp_mpre_kb_vg nchannel_rpsp_mpre_kb_vg 0 1e15
+vchannel_rpsp_mpre_kb_vg nchannel_rpsp_mpre_kb_vg 0 0
+fchannel_rpsp_mpre_kb_vg xdut.xframe.vgrps xdut.xframe.xrpsp.kb vchannel_rpsp_mpre_kb_vg 1
+rchannel_rpsp_mpre_kc_vg nchannel_rpsp_mpre_kc_vg 0 1e15
+vchannel_rpsp_mpre_kc_vg nchannel_rpsp_mpre_kc_vg 0 0
+fchannel_rpsp_mpre_kc_vg xdut.xframe.vgrps xdut.xframe.xrpsp.kc vchannel_rpsp_mpre_kc_vg 1
+rchannel_rpsp_mpre_kd_vg nchannel_rpsp_mpre_kd_vg 0 1e15
+vchannel_rpsp_mpre_kd_vg nchannel_rpsp_mpre_kd_vg 0 0
+fchannel_rpsp_mpre_kd_vg xdut.xframe.vgrps xdut.xframe.xrpsp.kd vchannel_rpsp_mpre_kd_vg 1
+rchannel_rpsp_mpre_gb_node nchannel_rpsp_mpre_gb_node 0 1e15
+vchannel_rpsp_mpre_gb_node nchannel_rpsp_mpre_gb_node 0 0
+fchannel_rpsp_mpre_gb_node xdut.xframe.vgrps xdut.xframe.xrpsp.gb vchannel_rpsp_mpre_gb_node 1
 rchannel_rpsn_m1a nchannel_rpsn_m1a 0 1e15
 vchannel_rpsn_m1a nchannel_rpsn_m1a 0 0
 fchannel_rpsn_m1a xdut.xframe.xnq xdut.xframe.xrpsn.m1 vchannel_rpsn_m1a 1
@@ -170,6 +215,21 @@ fchannel_rpsn_m4n xdut.xframe.xrpsn.kd xdut.xframe.xrpsn.kc vchannel_rpsn_m4n 1
 rchannel_rpsn_m4p nchannel_rpsn_m4p 0 1e15
 vchannel_rpsn_m4p nchannel_rpsn_m4p 0 0
 fchannel_rpsn_m4p xdut.xframe.xrpsn.kd xdut.xframe.xrpsn.gb vchannel_rpsn_m4p 1
+rchannel_rpsn_mpre_gb_vg nchannel_rpsn_mpre_gb_vg 0 1e15
+vchannel_rpsn_mpre_gb_vg nchannel_rpsn_mpre_gb_vg 0 0
+fchannel_rpsn_mpre_gb_vg xdut.xframe.vgrps xdut.xframe.xrpsn.gb vchannel_rpsn_mpre_gb_vg 1
+rchannel_rpsn_mpre_kb_vg nchannel_rpsn_mpre_kb_vg 0 1e15
+vchannel_rpsn_mpre_kb_vg nchannel_rpsn_mpre_kb_vg 0 0
+fchannel_rpsn_mpre_kb_vg xdut.xframe.vgrps xdut.xframe.xrpsn.kb vchannel_rpsn_mpre_kb_vg 1
+rchannel_rpsn_mpre_kc_vg nchannel_rpsn_mpre_kc_vg 0 1e15
+vchannel_rpsn_mpre_kc_vg nchannel_rpsn_mpre_kc_vg 0 0
+fchannel_rpsn_mpre_kc_vg xdut.xframe.vgrps xdut.xframe.xrpsn.kc vchannel_rpsn_mpre_kc_vg 1
+rchannel_rpsn_mpre_kd_vg nchannel_rpsn_mpre_kd_vg 0 1e15
+vchannel_rpsn_mpre_kd_vg nchannel_rpsn_mpre_kd_vg 0 0
+fchannel_rpsn_mpre_kd_vg xdut.xframe.vgrps xdut.xframe.xrpsn.kd vchannel_rpsn_mpre_kd_vg 1
+rchannel_rpsn_mpre_gb_node nchannel_rpsn_mpre_gb_node 0 1e15
+vchannel_rpsn_mpre_gb_node nchannel_rpsn_mpre_gb_node 0 0
+fchannel_rpsn_mpre_gb_node xdut.xframe.vgrps xdut.xframe.xrpsn.gb vchannel_rpsn_mpre_gb_node 1
 
 .control
 set junction_resistors = ( )
@@ -188,6 +248,11 @@ set junction_resistors = ( $junction_resistors rstring_rpsp_m4l_d )
 set junction_resistors = ( $junction_resistors rstring_rpsp_m4m_d )
 set junction_resistors = ( $junction_resistors rstring_rpsp_m4n_d )
 set junction_resistors = ( $junction_resistors rstring_rpsp_m4p_d )
+set junction_resistors = ( $junction_resistors rstring_rpsp_mpre_gb_vg_s )
+set junction_resistors = ( $junction_resistors rstring_rpsp_mpre_kb_vg_s )
+set junction_resistors = ( $junction_resistors rstring_rpsp_mpre_kc_vg_s )
+set junction_resistors = ( $junction_resistors rstring_rpsp_mpre_kd_vg_s )
+set junction_resistors = ( $junction_resistors rstring_rpsp_mpre_gb_node_d )
 set junction_resistors = ( $junction_resistors rreset_swn_mreset_x_d )
 set junction_resistors = ( $junction_resistors rreset_swn_mreset_out_s )
 set junction_resistors = ( $junction_resistors rreset_swn_mreset_mid_d )
@@ -203,6 +268,11 @@ set junction_resistors = ( $junction_resistors rstring_rpsn_m4l_d )
 set junction_resistors = ( $junction_resistors rstring_rpsn_m4m_d )
 set junction_resistors = ( $junction_resistors rstring_rpsn_m4n_d )
 set junction_resistors = ( $junction_resistors rstring_rpsn_m4p_d )
+set junction_resistors = ( $junction_resistors rstring_rpsn_mpre_gb_vg_s )
+set junction_resistors = ( $junction_resistors rstring_rpsn_mpre_kb_vg_s )
+set junction_resistors = ( $junction_resistors rstring_rpsn_mpre_kc_vg_s )
+set junction_resistors = ( $junction_resistors rstring_rpsn_mpre_kd_vg_s )
+set junction_resistors = ( $junction_resistors rstring_rpsn_mpre_gb_node_d )
 set junction_devices = ( )
 set junction_devices = ( $junction_devices m.xdut.xframe.xswp.xmreset_x.msky130_fd_pr__pfet_01v8_lvt )
 set junction_devices = ( $junction_devices m.xdut.xframe.xswp.xmreset_out.msky130_fd_pr__nfet_01v8 )
@@ -219,6 +289,11 @@ set junction_devices = ( $junction_devices m.xdut.xframe.xrpsp.xm4l.msky130_fd_p
 set junction_devices = ( $junction_devices m.xdut.xframe.xrpsp.xm4m.msky130_fd_pr__pfet_01v8_lvt )
 set junction_devices = ( $junction_devices m.xdut.xframe.xrpsp.xm4n.msky130_fd_pr__pfet_01v8_lvt )
 set junction_devices = ( $junction_devices m.xdut.xframe.xrpsp.xm4p.msky130_fd_pr__pfet_01v8_lvt )
+set junction_devices = ( $junction_devices m.xdut.xframe.xrpsp.xmpre_gb_vg.msky130_fd_pr__nfet_01v8 )
+set junction_devices = ( $junction_devices m.xdut.xframe.xrpsp.xmpre_kb_vg.msky130_fd_pr__nfet_01v8 )
+set junction_devices = ( $junction_devices m.xdut.xframe.xrpsp.xmpre_kc_vg.msky130_fd_pr__nfet_01v8 )
+set junction_devices = ( $junction_devices m.xdut.xframe.xrpsp.xmpre_kd_vg.msky130_fd_pr__nfet_01v8 )
+set junction_devices = ( $junction_devices m.xdut.xframe.xrpsp.xmpre_gb_node.msky130_fd_pr__nfet_01v8 )
 set junction_devices = ( $junction_devices m.xdut.xframe.xswn.xmreset_x.msky130_fd_pr__pfet_01v8_lvt )
 set junction_devices = ( $junction_devices m.xdut.xframe.xswn.xmreset_out.msky130_fd_pr__nfet_01v8 )
 set junction_devices = ( $junction_devices m.xdut.xframe.xswn.xmreset_mid.msky130_fd_pr__nfet_01v8 )
@@ -234,6 +309,11 @@ set junction_devices = ( $junction_devices m.xdut.xframe.xrpsn.xm4l.msky130_fd_p
 set junction_devices = ( $junction_devices m.xdut.xframe.xrpsn.xm4m.msky130_fd_pr__pfet_01v8_lvt )
 set junction_devices = ( $junction_devices m.xdut.xframe.xrpsn.xm4n.msky130_fd_pr__pfet_01v8_lvt )
 set junction_devices = ( $junction_devices m.xdut.xframe.xrpsn.xm4p.msky130_fd_pr__pfet_01v8_lvt )
+set junction_devices = ( $junction_devices m.xdut.xframe.xrpsn.xmpre_gb_vg.msky130_fd_pr__nfet_01v8 )
+set junction_devices = ( $junction_devices m.xdut.xframe.xrpsn.xmpre_kb_vg.msky130_fd_pr__nfet_01v8 )
+set junction_devices = ( $junction_devices m.xdut.xframe.xrpsn.xmpre_kc_vg.msky130_fd_pr__nfet_01v8 )
+set junction_devices = ( $junction_devices m.xdut.xframe.xrpsn.xmpre_kd_vg.msky130_fd_pr__nfet_01v8 )
+set junction_devices = ( $junction_devices m.xdut.xframe.xrpsn.xmpre_gb_node.msky130_fd_pr__nfet_01v8 )
 set junction_sides = ( )
 set junction_sides = ( $junction_sides d )
 set junction_sides = ( $junction_sides s )
@@ -250,20 +330,30 @@ set junction_sides = ( $junction_sides d )
 set junction_sides = ( $junction_sides d )
 set junction_sides = ( $junction_sides d )
 set junction_sides = ( $junction_sides d )
-set junction_sides = ( $junction_sides d )
-set junction_sides = ( $junction_sides s )
-set junction_sides = ( $junction_sides d )
-set junction_sides = ( $junction_sides s )
-set junction_sides = ( $junction_sides s )
-set junction_sides = ( $junction_sides s )
-set junction_sides = ( $junction_sides s )
 set junction_sides = ( $junction_sides s )
 set junction_sides = ( $junction_sides s )
 set junction_sides = ( $junction_sides s )
 set junction_sides = ( $junction_sides s )
 set junction_sides = ( $junction_sides d )
 set junction_sides = ( $junction_sides d )
+set junction_sides = ( $junction_sides s )
 set junction_sides = ( $junction_sides d )
+set junction_sides = ( $junction_sides s )
+set junction_sides = ( $junction_sides s )
+set junction_sides = ( $junction_sides s )
+set junction_sides = ( $junction_sides s )
+set junction_sides = ( $junction_sides s )
+set junction_sides = ( $junction_sides s )
+set junction_sides = ( $junction_sides s )
+set junction_sides = ( $junction_sides s )
+set junction_sides = ( $junction_sides d )
+set junction_sides = ( $junction_sides d )
+set junction_sides = ( $junction_sides d )
+set junction_sides = ( $junction_sides d )
+set junction_sides = ( $junction_sides s )
+set junction_sides = ( $junction_sides s )
+set junction_sides = ( $junction_sides s )
+set junction_sides = ( $junction_sides s )
 set junction_sides = ( $junction_sides d )
 set junction_drains = ( )
 set junction_drains = ( $junction_drains 1 )
@@ -281,20 +371,30 @@ set junction_drains = ( $junction_drains 1 )
 set junction_drains = ( $junction_drains 1 )
 set junction_drains = ( $junction_drains 1 )
 set junction_drains = ( $junction_drains 1 )
-set junction_drains = ( $junction_drains 1 )
-set junction_drains = ( $junction_drains 0 )
-set junction_drains = ( $junction_drains 1 )
-set junction_drains = ( $junction_drains 0 )
-set junction_drains = ( $junction_drains 0 )
-set junction_drains = ( $junction_drains 0 )
-set junction_drains = ( $junction_drains 0 )
 set junction_drains = ( $junction_drains 0 )
 set junction_drains = ( $junction_drains 0 )
 set junction_drains = ( $junction_drains 0 )
 set junction_drains = ( $junction_drains 0 )
 set junction_drains = ( $junction_drains 1 )
 set junction_drains = ( $junction_drains 1 )
+set junction_drains = ( $junction_drains 0 )
 set junction_drains = ( $junction_drains 1 )
+set junction_drains = ( $junction_drains 0 )
+set junction_drains = ( $junction_drains 0 )
+set junction_drains = ( $junction_drains 0 )
+set junction_drains = ( $junction_drains 0 )
+set junction_drains = ( $junction_drains 0 )
+set junction_drains = ( $junction_drains 0 )
+set junction_drains = ( $junction_drains 0 )
+set junction_drains = ( $junction_drains 0 )
+set junction_drains = ( $junction_drains 1 )
+set junction_drains = ( $junction_drains 1 )
+set junction_drains = ( $junction_drains 1 )
+set junction_drains = ( $junction_drains 1 )
+set junction_drains = ( $junction_drains 0 )
+set junction_drains = ( $junction_drains 0 )
+set junction_drains = ( $junction_drains 0 )
+set junction_drains = ( $junction_drains 0 )
 set junction_drains = ( $junction_drains 1 )
 set channel_resistors = ( )
 set channel_resistors = ( $channel_resistors rchannel_rpsp_m1a )
@@ -309,6 +409,11 @@ set channel_resistors = ( $channel_resistors rchannel_rpsp_m4l )
 set channel_resistors = ( $channel_resistors rchannel_rpsp_m4m )
 set channel_resistors = ( $channel_resistors rchannel_rpsp_m4n )
 set channel_resistors = ( $channel_resistors rchannel_rpsp_m4p )
+set channel_resistors = ( $channel_resistors rchannel_rpsp_mpre_gb_vg )
+set channel_resistors = ( $channel_resistors rchannel_rpsp_mpre_kb_vg )
+set channel_resistors = ( $channel_resistors rchannel_rpsp_mpre_kc_vg )
+set channel_resistors = ( $channel_resistors rchannel_rpsp_mpre_kd_vg )
+set channel_resistors = ( $channel_resistors rchannel_rpsp_mpre_gb_node )
 set channel_resistors = ( $channel_resistors rchannel_rpsn_m1a )
 set channel_resistors = ( $channel_resistors rchannel_rpsn_m1b )
 set channel_resistors = ( $channel_resistors rchannel_rpsn_m2a )
@@ -321,6 +426,11 @@ set channel_resistors = ( $channel_resistors rchannel_rpsn_m4l )
 set channel_resistors = ( $channel_resistors rchannel_rpsn_m4m )
 set channel_resistors = ( $channel_resistors rchannel_rpsn_m4n )
 set channel_resistors = ( $channel_resistors rchannel_rpsn_m4p )
+set channel_resistors = ( $channel_resistors rchannel_rpsn_mpre_gb_vg )
+set channel_resistors = ( $channel_resistors rchannel_rpsn_mpre_kb_vg )
+set channel_resistors = ( $channel_resistors rchannel_rpsn_mpre_kc_vg )
+set channel_resistors = ( $channel_resistors rchannel_rpsn_mpre_kd_vg )
+set channel_resistors = ( $channel_resistors rchannel_rpsn_mpre_gb_node )
 set channel_devices = ( )
 set channel_devices = ( $channel_devices m.xdut.xframe.xrpsp.xm1a.msky130_fd_pr__pfet_01v8_lvt )
 set channel_devices = ( $channel_devices m.xdut.xframe.xrpsp.xm1b.msky130_fd_pr__pfet_01v8_lvt )
@@ -334,6 +444,11 @@ set channel_devices = ( $channel_devices m.xdut.xframe.xrpsp.xm4l.msky130_fd_pr_
 set channel_devices = ( $channel_devices m.xdut.xframe.xrpsp.xm4m.msky130_fd_pr__pfet_01v8_lvt )
 set channel_devices = ( $channel_devices m.xdut.xframe.xrpsp.xm4n.msky130_fd_pr__pfet_01v8_lvt )
 set channel_devices = ( $channel_devices m.xdut.xframe.xrpsp.xm4p.msky130_fd_pr__pfet_01v8_lvt )
+set channel_devices = ( $channel_devices m.xdut.xframe.xrpsp.xmpre_gb_vg.msky130_fd_pr__nfet_01v8 )
+set channel_devices = ( $channel_devices m.xdut.xframe.xrpsp.xmpre_kb_vg.msky130_fd_pr__nfet_01v8 )
+set channel_devices = ( $channel_devices m.xdut.xframe.xrpsp.xmpre_kc_vg.msky130_fd_pr__nfet_01v8 )
+set channel_devices = ( $channel_devices m.xdut.xframe.xrpsp.xmpre_kd_vg.msky130_fd_pr__nfet_01v8 )
+set channel_devices = ( $channel_devices m.xdut.xframe.xrpsp.xmpre_gb_node.msky130_fd_pr__nfet_01v8 )
 set channel_devices = ( $channel_devices m.xdut.xframe.xrpsn.xm1a.msky130_fd_pr__pfet_01v8_lvt )
 set channel_devices = ( $channel_devices m.xdut.xframe.xrpsn.xm1b.msky130_fd_pr__pfet_01v8_lvt )
 set channel_devices = ( $channel_devices m.xdut.xframe.xrpsn.xm2a.msky130_fd_pr__pfet_01v8_lvt )
@@ -346,6 +461,11 @@ set channel_devices = ( $channel_devices m.xdut.xframe.xrpsn.xm4l.msky130_fd_pr_
 set channel_devices = ( $channel_devices m.xdut.xframe.xrpsn.xm4m.msky130_fd_pr__pfet_01v8_lvt )
 set channel_devices = ( $channel_devices m.xdut.xframe.xrpsn.xm4n.msky130_fd_pr__pfet_01v8_lvt )
 set channel_devices = ( $channel_devices m.xdut.xframe.xrpsn.xm4p.msky130_fd_pr__pfet_01v8_lvt )
+set channel_devices = ( $channel_devices m.xdut.xframe.xrpsn.xmpre_gb_vg.msky130_fd_pr__nfet_01v8 )
+set channel_devices = ( $channel_devices m.xdut.xframe.xrpsn.xmpre_kb_vg.msky130_fd_pr__nfet_01v8 )
+set channel_devices = ( $channel_devices m.xdut.xframe.xrpsn.xmpre_kc_vg.msky130_fd_pr__nfet_01v8 )
+set channel_devices = ( $channel_devices m.xdut.xframe.xrpsn.xmpre_kd_vg.msky130_fd_pr__nfet_01v8 )
+set channel_devices = ( $channel_devices m.xdut.xframe.xrpsn.xmpre_gb_node.msky130_fd_pr__nfet_01v8 )
 
 op
 let noise_temperature = v(noise_temperature)
