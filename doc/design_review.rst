@@ -3,8 +3,10 @@ Design review
 
 The plan of the channel was reviewed before design work by reading and hand calculation, and a
 second reading of the plan and the specification added four cases (R2-1 to R2-4). A review of the
-first whole channel, run at tt, added five more (R3-1 to R3-5). Each row gives
-the failing case, its severity, the fix, and the run that covers it.
+first whole channel, run at tt, added five more (R3-1 to R3-5). A review of the signed-off channel
+at tt, ss_cold and ff_hot, with small decks of single devices, added six (R4-1 to R4-6), and the
+work on them a seventh (R4-7). Each row gives the failing case, its severity, the fix, and the run
+that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -177,4 +179,73 @@ the failing case, its severity, the fix, and the run that covers it.
        corners, the NMOS cascode by 5.0 U_T at 0 C and the sink with its cascode by 9.8 U_T at 70 C.
        VCM stays where it is.
      - make review-headroom (schematic core), recorded in the verification document.
-
+   * - R4-1
+     - ngspice's .noise gives the kit's junction leakage no noise and the pseudo-resistor devices
+       about 1/280 of their equilibrium noise 4kT g_ds. With both added, the noise at ff_hot was
+       5.97 uVrms against 4.72 uVrms from .noise, 3.12 uVrms of it from the reset switch's NMOS
+       junction on each input.
+     - blocks noise on silicon
+     - The noise bench adds every such source as the noise of a resistor R = 4kT/S in a loop with a
+       zero-volt source, copied onto the device by a current-controlled source, with S from the
+       operating point. The reset switch on x is a PMOS (pfet_01v8_lvt, two 1 um fingers round one
+       drain) with its n-well on the switch's middle node, and the folding sinks are degenerated.
+       The model carries the same junction noise.
+     - noise at every corner in CI (vn_uvrms with the sources, and each group on its own);
+       tests/test_noise.py checks the method on a bare junction and a bare string device and that
+       every junction on the watched nodes has a source. The string n-wells, in no netlist, are
+       estimated in the verification document.
+   * - R4-2
+     - The gate gb of the pseudo-resistor's output-side device reached vg only through four
+       L = 16 um diodes (1.1e12 ohm at tt, 3.6e13 ohm at ss_cold), so its operating point was
+       wherever the solver stopped and it took seconds to settle after power-up.
+     - degrades the string's balance after every start
+     - Each string has minimum NMOS switches from vg to gb (a back-to-back pair) and to the chain
+       nodes, closed by fs, so every start and every entry precharges them.
+     - make review-gmin and the rps bench at the crossings, recorded in the verification document;
+       the gmin_check and crossing_rps_pump items stay on the pending list with their new figures.
+   * - R4-3
+     - The startup bench applied no signal and read each waveform against its own last samples,
+       so a channel held shorted would have passed.
+     - blind spot of the bench
+     - The bench drives a 1 mV, 20 kHz tone from power-up and times the state pin, the tone's gain
+       within 1 % and the common modes, vcm, vgrps and both pseudo-resistor gates within 10 mV of
+       their operating points from a steady-supply copy of the bias.
+     - startup at every corner in CI. The channel misses 1 ms because vgrps settles in several
+       milliseconds, which stays on the pending list with the attempts in the design notes.
+   * - R4-4
+     - The OTA gave 74.9 to 75.2 dB of open-loop gain against the review's 80 dB, so the gain sat
+       0.26 dB above its floor.
+     - degrades margin
+     - The folding sinks carry 5 kohm of degeneration with their own degenerated reference and a
+       higher cascode bias, for 80.7 to 81.1 dB. The followers' input device went to L = 4 um, so
+       they give 0.995 instead of 0.983.
+     - stab (a0_db) and ac (gain_db) at every corner in CI.
+   * - R4-5
+     - The headroom run left out the tail and the followers, the thd bench read its 1 % crossing
+       from four levels (15.10 against 14.70 mVpp at tt), and the rfi bench's convergence was shown
+       at tt only.
+     - degrades margin
+     - The headroom run prints the tail source, the tail cascode and the followers at both output
+       peaks, and over 30 mismatch samples at ss_cold. The thd bench searches the crossing to
+       within 1 % of its value. The rfi bench was run against ten times tighter tolerances at three
+       corners.
+     - make review-headroom, the thd bench at every corner in CI, make review-rfi-convergence;
+       the last two are recorded in the verification document.
+   * - R4-6
+     - make channel stopped on a fresh clone because only .ci/run set up the Python environment
+       that the benches' post steps import.
+     - blocks the main job for a user
+     - Every Makefile target that runs a post step or a test makes build/venv when it is missing
+       and puts it first on the path. .ci/run calls make check.
+     - CI on a clean clone with an empty HOME; make channel run alone on a fresh clone.
+   * - R4-7
+     - The kit's transistor models carry no well-to-substrate junction, so the n-wells of the
+       string devices, the leak diodes and the gate-side switch leak from floating nodes in no
+       figure. Two diode models of the kit disagree by orders of magnitude; with the deep n-well
+       diode model the pump goes from -35.8 to +110 mV at tt_hot, and with the n-well model the
+       well on xpq adds about 1.3 uVrms at ff_hot.
+     - open; may block rps_pump and noise on silicon
+     - None yet. The leakage of a drawn well needs a measured or better-modelled figure before a
+       fix can be chosen.
+     - The estimates are in the design notes and the verification document; the item is on the
+       pending list.
