@@ -92,7 +92,7 @@ electrode switch (each device's conductance against its channel voltage, with it
 the carrier through the driver's output resistance), the pseudo-resistor's input-side device
 averaged over the carrier behind the 100 kohm and 200 fF feed, the gain network with the OTA's
 open-loop gain and its compression at the output swing, the high-pass and low-pass corners, white
-and flicker input noise fitted to .noise, and the supply current.
+and flicker input noise fitted to .noise, the junction noise at each input, and the supply current.
 
 The model bench (`python3 benches/model.py model`) runs the blocks on the transistors at each corner
 through `$SIGNOFF_NETLIST`, fits the parameters, compiles the model and runs it: THD from 6 to
@@ -120,10 +120,10 @@ cell models. The CI run routed the block with no violation, 9994.6 ns of setup s
 ran with no failure and no unknown output. A planted fault that decodes S_fs from the state
 registers fails the port check.
 
-Still open in the project's own list: the open-loop gain of 75 dB against the review's 80 dB
-budget, the pseudo-resistor pump at the tt and 70 C crossing, the noise of the reset switch's
-junction, which ngspice does not model and which the model puts at 5.06 uVrms in all at ff_hot, and
-the gmin check at ss_cold. signoff/pending lists every open item with its reason,
+Still open in the project's own list: the start-up row, because the bias of the pseudo-resistor
+gates settles in milliseconds, not within 1 ms; the pseudo-resistor pump at the tt and 70 C
+crossing; the gmin check at ss_cold; and the leakage of the n-wells on the strings' floating nodes,
+which the kit's transistor models leave out. signoff/pending lists every open item with its reason,
 doc/design_notes.rst the attempts, and doc/verification.rst the runs outside CI. doc/datasheet.rst
 is the channel's datasheet.
 
