@@ -12,10 +12,10 @@ set size(fbin)    {10 1 1}
 set size(fbdiode) {8 8 1}
 set size(fbmirr)  {16 8 2}
 set size(fbpd)    {20.62 8 4}
-set cap(comp)     25.5
+set cap(comp)     31.6
 set cap(gate)     31.6
 set res(width)    0.35
-set res(length)   860
+set res(length)   430
 set res(segments) 20
 
 set out build/layout
@@ -531,7 +531,7 @@ proc resend {x y} {
     rect m1 [expr {$x - 0.175}] [expr {$y - 0.95}] [expr {$x + 0.175}] [expr {$y + 0.95}]
     v1 $x $y
 }
-set rend 130.42
+set rend [expr {110 + $res(length) / double($res(segments)) / 2.0 - 1.08}]
 foreach {x top} {226.08 128.5 241.92 133.5 248.08 136 263.92 138.5} {
     resend $x $rend
     vw m2 $x [expr {min($rend, $top)}] [expr {max($rend, $top)}] 0.6

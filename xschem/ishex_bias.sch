@@ -19,7 +19,7 @@ T {sets the tail source vds} 690 -292 0 1 0.18 0.18 {}
 T {1 uA} 710 138 0 0 0.18 0.18 {}
 T {copies mp2, no start-up loop} 910 -292 0 0 0.18 0.18 {}
 T {long: sink vds over the degeneration} 890 138 0 1 0.18 0.18 {}
-T {0.5 uA} 1210 -292 0 0 0.18 0.18 {}
+T {0.5 uA, two fingers against vcm spread} 1210 -292 0 0 0.18 0.18 {}
 T {strong inversion, vcm minuend} 1190 138 0 1 0.18 0.18 {}
 T {weak inversion follower} 1450 -72 0 0 0.18 0.18 {}
 T {0.5 uA} 1450 138 0 0 0.18 0.18 {}
@@ -224,8 +224,8 @@ C {sky130_fd_pr/pfet_01v8.sym} 340 -320 0 1 {name=MP1 L=2 W=40 nf=8 mult=1 model
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 110 0 0 {name=MN2 L=8 W=64 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 720 -320 0 1 {name=MP2 L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 880 -320 0 0 {name=MP3 L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 110 0 1 {name=MN3 L=3.75 W=0.9 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1180 -320 0 0 {name=MP4 L=2 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 110 0 1 {name=MN3 L=3.5 W=0.9 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1180 -320 0 0 {name=MP4 L=3.5 W=10 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1220 110 0 1 {name=MN4 L=20 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 -100 0 0 {name=MN5 L=2 W=64 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 110 0 0 {name=MN6 L=8 W=32 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {half unit, 0.5 uA} 1000 -255 0 0 0.2 0.2 {}
-T {800 kohm poly, linear over +-0.3 V} 1000 -185 0 0 0.2 0.2 {}
+T {400 kohm poly, loop gain against mismatch} 1000 -185 0 0 0.2 0.2 {}
 T {wide for low vsg at ss_cold} 1000 -115 0 0 0.2 0.2 {}
 T {matches the sense diode} 540 25 0 0 0.2 0.2 {}
 T {sense diode 1 uA, long against the cmc swing} 840 320 0 0 0.2 0.2 {}
@@ -103,8 +103,8 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} -20 -100 0 0 {name=MA1 L=1 W=10 nf=1 mult=1 m
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -100 0 1 {name=MA2 L=1 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 -100 0 1 {name=MB1 L=1 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 -100 0 0 {name=MB2 L=1 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 140 -170 3 0 {name=RA W=0.35 L=860 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 700 -170 1 1 {name=RB W=0.35 L=860 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 140 -170 3 0 {name=RA W=0.35 L=430 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 -170 1 1 {name=RB W=0.35 L=430 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 230 0 1 {name=MD1 L=8 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 40 0 0 {name=MD2 L=8 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 230 0 0 {name=MM L=8 W=16 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}

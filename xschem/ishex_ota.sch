@@ -14,7 +14,7 @@ T {tail source, 24 fingers of 0.5 uA} 120 -435 0 0 0.2 0.2 {}
 T {short, small tail capacitance} 120 -315 0 0 0.2 0.2 {}
 T {inversion coefficient 1 to 3} -75 -135 0 0 0.2 0.2 {}
 T {large cgs} -75 -115 0 0 0.2 0.2 {}
-T {1.3 pF, common-mode loop margin} -760 -250 0 0 0.2 0.2 {}
+T {2 pF, common-mode loop margin} -760 -250 0 0 0.2 0.2 {}
 T {pair n-well, 1000 um2 estimate} 320 360 0 0 0.2 0.2 {}
 N -760 -480 -480 -480 {}
 N -480 -480 0 -480 {}
@@ -105,8 +105,8 @@ C {sky130_fd_pr/pfet_01v8.sym} -500 -420 0 0 {name=ML1 L=8 W=30 nf=6 mult=1 mode
 C {sky130_fd_pr/pfet_01v8.sym} 500 -420 0 1 {name=ML2 L=8 W=30 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -500 -300 0 0 {name=MLC1 L=1 W=12 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -300 0 1 {name=MLC2 L=1 W=12 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -620 -170 0 1 {name=CCP model=cap_mim_m3_1 W=25.5 L=25.5 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 -170 0 0 {name=CCN model=cap_mim_m3_1 W=25.5 L=25.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -620 -170 0 1 {name=CCP model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 -170 0 0 {name=CCN model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
 C {devices/capa.sym} -400 310 0 0 {name=Cw1 lvs_ignore=open m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {devices/capa.sym} -300 310 0 0 {name=Cw2 lvs_ignore=open m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {devices/capa.sym} -200 310 0 0 {name=Cw3 lvs_ignore=open m=1 value=5f footprint=1206 device="ceramic capacitor"}
