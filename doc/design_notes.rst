@@ -319,6 +319,184 @@ The attempts, in scratch decks of the open-loop copy and in the benches named:
    loads lose 45 mV of Vds, their gds rises 2.7 times and the gain fell by 0.86 dB. The tail cascode
    is therefore unchanged (about 0.1 V over Vdsat at ss_cold in the open-loop copy).
 
+Input range over mismatch with the degenerated sinks
+----------------------------------------------------
+
+The headroom bench over the 30 mismatch samples at ss_cold (schematic core, run d-base-headroom)
+showed that the NMOS cascode's margin at the output's low peak and the tail cascode's margin add up
+to a nearly fixed 115 to 135 mV on every sample. The spread of the output common mode over mismatch
+only moves that sum from one side to the other (cascode -16 to +128 mV, tail cascode 3 to 148 mV), so
+the spread had to be narrowed rather than the common mode moved.
+
+Gate offsets on each device of a scratch copy of that bench (ss_cold, schematic core, outputs at
+rest), weighted by the threshold spread of 12 mismatch draws, ranked the contributors to the output
+common mode against VCM (28 mV rms over 30 draws) as follows.
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Device
+     - Output common mode per mV of gate offset, mV
+     - Share, mV rms
+   * - MP5 (sink reference)
+     - 33
+     - 21
+   * - MD1 (CMFB sense diode)
+     - -11
+     - 8
+   * - MT1, MT3 (CMFB tails)
+     - -4.8
+     - 8 and 6
+   * - MT (OTA tail)
+     - -22
+     - 7
+   * - MN7 (sink reference diode)
+     - 18
+     - 7
+   * - MP4 (VCM reference)
+     - -3.6
+     - 6
+   * - MM (CMFB mirror)
+     - 11
+     - 5
+
+Every current error at the outputs is divided by the CMFB's loop transconductance, which is the load
+current over the pairs' linear range. Halving the CMFB degeneration (RA and RB at L = 430 um, 400
+kohm) doubles that transconductance and cut the spread of the scratch copy to 17.5 mV rms (20.7 mV at
+L = 560 um). The linear range of about +-0.2 V is now a little below the 0.25 V swing of each output at
+10 mVpp, but the output common mode peak of the thd bench stays at 1.8 mV. The higher loop gain cost
+the common-mode loop 17 degrees at ff_hot, so the output MIMs went from 25.5 um to 31.6 um (1.3 to 2.0
+pF). MD1 and MM at L = 16 um and twice the width gained only 1 mV rms and were not kept. MP5 with eight fingers at
+2 uA gained 2.4 mV rms, moved the common mode by -9 mV and would exceed the 81 uW power budget, so it
+was not kept either.
+
+The stab bench (extracted core) shows that the larger MIMs lower the phase margin of the fast-settle
+loop (S_fs closed). Its crossover near 300 kHz at ss_cold sits between the pole and the zero that the
+reset switch's on-resistance makes with Cin and Cf, where the feedback factor lags most. That loop had
+41.0 degrees at ss_cold before this change (run d-base-stab-ss_cold), below the 45 degrees of the pm_dm
+row, because the PMOS reset switch has a higher on-resistance than the NMOS of the figures in the
+section above. The trade between the two loops, at ss_cold for the fast-settle loop and at ff_hot for
+the common-mode loop (stab, extracted core):
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - RA, RB length / MIM side, um
+     - Fast-settle loop at ss_cold, deg
+     - Common-mode loop at ff_hot, deg
+     - Runs
+   * - 860 / 25.5 (before)
+     - 41.0
+     - 58.7
+     - d-base-stab-ss_cold
+   * - 600 / 25.5
+     - 41.3
+     - 49.5
+     - d-r600-c25.5-stab-*
+   * - 516 / 27.5
+     - 39.6
+     - 49.2
+     - d-r516-c27.5-stab-*
+   * - 430 / 25.5
+     - 41.5
+     - 41.4
+     - d-r430-c25.5-stab-*
+   * - 430 / 28.5
+     - 38.8
+     - 46.7
+     - d-r430-c28.5-stab-*
+   * - 430 / 31.6 (kept)
+     - 36.4
+     - 51.7
+     - d-r430-stab-ss_cold, d-r430-c31.6-stab-ff_hot
+
+In the layout only the snake segments and the MIM side follow the new values, and the resistor end
+contacts are placed from the segment length.
+
+The attempts, each over the 30 samples of the thd bench at ss_cold (extracted core):
+
+1. CMFB resistors at 430 um with 2 pF MIMs (run d-r430-c31-thd): the worst sample rose from 6.28 to
+   8.96 mVpp (sample 21), the others kept at least 10.41 mVpp, and the input common mode spread from
+   -41 to +25 mV instead of -63 to +37 mV. Nominal 12.15 mVpp.
+2. With that, MN3 at L = 3.5 um (run d-r430-c31-mn3-thd): sample 21 gave 9.54 mVpp and the others at
+   least 10.59 mVpp, nominal 12.33 mVpp. The headroom bench gave the NMOS cascode 4.4 mV more at the low
+   peak (run d-r600-mn3-headroom against d-r600-headroom) for 0.3 dB of open-loop gain (80.37 dB at
+   ss_cold, run d-r600-mn3-stab-ss_cold).
+3. Sample 21 sits no lower against VCM than sample 26 (-40 and -41 mV), which passes, but its VCM is
+   28 mV lower (0.509 V against 0.537 V, operating point of the sample's deck), so its outputs rest 28 mV
+   lower. VCM spread 7.0 mV rms over the scratch copy's draws, most of it from MP4, a single 5 um
+   finger at L = 2 um. MP4 is now two 5 um fingers at L = 3.5 um, which keeps its 0.5 uA, cuts the VCM
+   spread to 4.8 mV rms and raises VCM by 12 mV at ss_cold (4.3 mV rms and -21 mV at L = 4 um).
+   With all three changes every one of the 30 samples keeps at least 10.47 mVpp (sample 21).
+
+The figures of the kept design against those before it (extracted core unless noted):
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Figure (bench, corner)
+     - Before
+     - Now
+     - Run
+   * - Input range, worst of 30 samples, mVpp (thd, ss_cold)
+     - 6.28
+     - 10.47
+     - d-final-thd
+   * - Input range, nominal, mVpp (thd, ss_cold)
+     - 12.26
+     - 12.83
+     - d-final-thd
+   * - Input common mode over 30 samples, mV (thd, ss_cold)
+     - -63 to +37
+     - -41 to +25
+     - d-final-thd
+   * - Output common mode peak, mV (thd, ss_cold)
+     - 2.2
+     - 2.0
+     - d-final-thd
+   * - Open-loop gain, dB (stab, tt / ss_cold / ff_hot)
+     - 80.99 / 80.65 / 81.12
+     - 80.73 / 80.44 / 80.86
+     - d-final-stab-*
+   * - Common-mode loop margin, deg (stab, tt / ss_cold / ff_hot)
+     - 65.6 / 71.1 / 58.7
+     - 58.2 / 63.8 / 51.7
+     - d-final-stab-*
+   * - Fast-settle loop margin, deg (stab, tt / ss_cold / ff_hot)
+     - not recorded / 41.0 / not recorded
+     - 51.4 / 37.2 / 61.2
+     - d-base-stab-ss_cold, d-final-stab-*
+   * - Input noise, uVrms (noise, tt / ff_hot)
+     - 3.61 / 4.48
+     - 3.59 / 4.44
+     - d-base-noise-*, d-final-noise-*
+   * - Input common mode against VCM, mV (ac, tt / ss_cold / ff_hot)
+     - 9.6 / -12.8 / 3.5
+     - 6.5 / -7.9 / 5.6
+     - d-final-ac-*
+   * - Power, uW (channel, tt)
+     - 79.95
+     - 80.00
+     - d-final-channel-tt
+   * - NMOS cascode margin at the low peak, worst of 30 samples, mV (headroom, ss_cold, schematic)
+     - -15.6
+     - 13.6
+     - d-base-headroom, d-final-headroom
+   * - Tail cascode margin, worst of 30 samples, mV (headroom, ss_cold, schematic)
+     - 2.8
+     - 18.9
+     - d-base-headroom, d-final-headroom
+
+The noise figures of both columns come from the present noise bench, which adds the junction and
+pseudo-resistor noise that .noise leaves out, so they are higher than the .noise figures of the
+section above. The fast-settle loop stays below the 45 degrees of the pm_dm row at ss_cold, and the
+change costs it another 3.8 degrees. Raising that margin needs the crossover moved away from the
+reset switch's pole and zero, for example through a lower on-resistance of the switch or a zero in
+series with the output MIMs, which was not tried.
+
 Cosimulation bridge
 -------------------
 
