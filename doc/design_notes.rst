@@ -325,8 +325,8 @@ Input range over mismatch with the degenerated sinks
 The headroom bench over the 30 mismatch samples at ss_cold (schematic core, run d-base-headroom)
 showed that the NMOS cascode's margin at the output's low peak and the tail cascode's margin add up
 to a nearly fixed 115 to 135 mV on every sample. The spread of the output common mode over mismatch
-only moves that sum from one side to the other (cascode -16 to +128 mV, tail cascode 3 to 148 mV), so
-the spread had to be narrowed rather than the common mode moved.
+only moves that sum from one side to the other (cascode -16 to +128 mV, tail cascode 3 to 148 mV),
+so the spread had to be narrowed rather than the common mode moved.
 
 Gate offsets on each device of a scratch copy of that bench (ss_cold, schematic core, outputs at
 rest), weighted by the threshold spread of 12 mismatch draws, ranked the contributors to the output
@@ -363,21 +363,21 @@ common mode against VCM (28 mV rms over 30 draws) as follows.
 
 Every current error at the outputs is divided by the CMFB's loop transconductance, which is the load
 current over the pairs' linear range. Halving the CMFB degeneration (RA and RB at L = 430 um, 400
-kohm) doubles that transconductance and cut the spread of the scratch copy to 17.5 mV rms (20.7 mV at
-L = 560 um). The linear range of about +-0.2 V is now a little below the 0.25 V swing of each output at
-10 mVpp, but the output common mode peak of the thd bench stays at 1.8 mV. The higher loop gain cost
-the common-mode loop 17 degrees at ff_hot, so the output MIMs went from 25.5 um to 31.6 um (1.3 to 2.0
-pF). MD1 and MM at L = 16 um and twice the width gained only 1 mV rms and were not kept. MP5 with eight fingers at
-2 uA gained 2.4 mV rms, moved the common mode by -9 mV and would exceed the 81 uW power budget, so it
-was not kept either.
+kohm) doubles that transconductance and cut the spread of the scratch copy to 17.5 mV rms (20.7 mV
+at L = 560 um). The linear range of about +-0.2 V is now a little below the 0.25 V swing of each
+output at 10 mVpp, but the output common mode peak of the thd bench stays at 1.8 mV. The higher loop
+gain cost the common-mode loop 17 degrees at ff_hot, so the output MIMs went from 25.5 um to 31.6 um
+(1.3 to 2.0 pF). MD1 and MM at L = 16 um and twice the width gained only 1 mV rms and were not kept.
+MP5 with eight fingers at 2 uA gained 2.4 mV rms, moved the common mode by -9 mV and would exceed
+the 81 uW power budget, so it was not kept either.
 
 The stab bench (extracted core) shows that the larger MIMs lower the phase margin of the fast-settle
-loop (S_fs closed). Its crossover near 300 kHz at ss_cold sits between the pole and the zero that the
-reset switch's on-resistance makes with Cin and Cf, where the feedback factor lags most. That loop had
-41.0 degrees at ss_cold before this change (run d-base-stab-ss_cold), below the 45 degrees of the pm_dm
-row, because the PMOS reset switch has a higher on-resistance than the NMOS of the figures in the
-section above. The trade between the two loops, at ss_cold for the fast-settle loop and at ff_hot for
-the common-mode loop (stab, extracted core):
+loop (S_fs closed). Its crossover near 300 kHz at ss_cold sits between the pole and the zero that
+the reset switch's on-resistance makes with Cin and Cf, where the feedback factor lags most. That
+loop had 41.0 degrees at ss_cold before this change (run d-base-stab-ss_cold), below the 45 degrees
+of the pm_dm row, because the PMOS reset switch has a higher on-resistance than the NMOS of the
+figures in the section above. The trade between the two loops, at ss_cold for the fast-settle loop
+and at ff_hot for the common-mode loop (stab, extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -390,7 +390,7 @@ the common-mode loop (stab, extracted core):
    * - 860 / 25.5 (before)
      - 41.0
      - 58.7
-     - d-base-stab-ss_cold
+     - d-base-stab-ss_cold (ff_hot from the section above)
    * - 600 / 25.5
      - 41.3
      - 49.5
@@ -421,15 +421,15 @@ The attempts, each over the 30 samples of the thd bench at ss_cold (extracted co
    8.96 mVpp (sample 21), the others kept at least 10.41 mVpp, and the input common mode spread from
    -41 to +25 mV instead of -63 to +37 mV. Nominal 12.15 mVpp.
 2. With that, MN3 at L = 3.5 um (run d-r430-c31-mn3-thd): sample 21 gave 9.54 mVpp and the others at
-   least 10.59 mVpp, nominal 12.33 mVpp. The headroom bench gave the NMOS cascode 4.4 mV more at the low
-   peak (run d-r600-mn3-headroom against d-r600-headroom) for 0.3 dB of open-loop gain (80.37 dB at
-   ss_cold, run d-r600-mn3-stab-ss_cold).
+   least 10.59 mVpp, nominal 12.33 mVpp. The headroom bench gave the NMOS cascode 4.4 mV more at the
+   low peak (run d-r600-mn3-headroom against d-r600-headroom) for 0.3 dB of open-loop gain (80.37 dB
+   at ss_cold, run d-r600-mn3-stab-ss_cold).
 3. Sample 21 sits no lower against VCM than sample 26 (-40 and -41 mV), which passes, but its VCM is
-   28 mV lower (0.509 V against 0.537 V, operating point of the sample's deck), so its outputs rest 28 mV
-   lower. VCM spread 7.0 mV rms over the scratch copy's draws, most of it from MP4, a single 5 um
-   finger at L = 2 um. MP4 is now two 5 um fingers at L = 3.5 um, which keeps its 0.5 uA, cuts the VCM
-   spread to 4.8 mV rms and raises VCM by 12 mV at ss_cold (4.3 mV rms and -21 mV at L = 4 um).
-   With all three changes every one of the 30 samples keeps at least 10.47 mVpp (sample 21).
+   28 mV lower (0.509 V against 0.537 V, operating point of the sample's deck), so its outputs rest
+   28 mV lower. VCM spread 7.0 mV rms over the scratch copy's draws, most of it from MP4, a single 5
+   um finger at L = 2 um. MP4 is now two 5 um fingers at L = 3.5 um, which keeps its 0.5 uA, cuts
+   the VCM spread to 4.8 mV rms and raises VCM by 12 mV at ss_cold (4.3 mV rms and -21 mV at L = 4
+   um). With all three changes every one of the 30 samples keeps at least 10.47 mVpp (sample 21).
 
 The figures of the kept design against those before it (extracted core unless noted):
 
