@@ -481,6 +481,10 @@ The figures of the kept design against those before it (extracted core unless no
      - 79.95
      - 80.00
      - d-final-channel-tt
+   * - Start-up to settled, ms (startup, ss_cold / ff_hot)
+     - 0.055 / 0.695
+     - 0.058 / 0.695
+     - d-base-startup-ff_hot, d-final-startup-*
    * - NMOS cascode margin at the low peak, worst of 30 samples, mV (headroom, ss_cold, schematic)
      - -15.6
      - 13.6
