@@ -1033,3 +1033,13 @@ settle in 1.68, 2.20 and 1.69 ms at tt, ss_cold and ff_hot (run me-vgs, k4c0), s
 before the strings' gates load the node. A faster replica needs more current per finger, which
 means a shorter finger or more fingers in each string for the same conductance, and so a new
 pseudo-resistor.
+
+Common-mode phase margin at ff_hot
+----------------------------------
+
+Halving the CMFB's degeneration for the input range over mismatch left the common-mode loop 48.3 deg
+at ff_hot with 2 pF output MIMs (stab, run me-f-stab), which meets the 45 deg row with 7 % to
+spare, short of the 10 % kept on the other binding rows. With the MIMs at 36 um a side the schematic
+gives 54.4 deg at ff_hot and 56.9 deg for the fast-settle loop at ss_cold (run me-f-stab36s), but
+the larger plates overlap the supply rails in the core's layout (its extraction shorts on to vss), so
+the 31.6 um plates stay until the core is redrawn.
