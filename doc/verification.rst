@@ -416,6 +416,13 @@ move. The high-pass corner moved by 0.01 % at tt, 0.00 % at ff_hot and **-2.65 %
 change at ss_cold grows as gmin falls, so it is not gmin shunting the pseudo-resistor, whose
 conductance there is about 4e-14 S. The configuration stays at 1e-16.
 
+With the pseudo-resistor gates precharged at each entry, the degenerated OTA and the final reset
+switch (revision 843d85f, make review-gmin) the gain does not move, the high-pass corner moves by
+-0.04 % at tt, +1.60 % at ss_cold (0.03779 to 0.0384 Hz) and 0.00 % at ff_hot, and the input common
+mode by at most 0.73 mV. The precharge sets the gates at each entry, but in the operating point of
+normal operation the gate and its leak chain are still held only by the L = 16 um diodes, which the
+gate's bootstrap at the high-pass corner needs, so the ss_cold figure stays over the 1 % of DR-2.
+
 RFI with the electrode dc at the ends of its range
 --------------------------------------------------
 
@@ -617,6 +624,14 @@ and the reset junction hold it with about 0.85 pS, so the input common mode at f
 about -20 mV, from 12.1 mV to about -8 mV. The well diode model is one of the kit's older parasitic
 models, not part of its corner set, so these figures are estimates of their order only.
 
+The degenerated sinks of the 80 dB OTA took that margin away (worst sample 6.28 mVpp), and the
+CMFB's degeneration was halved to narrow the output common mode over mismatch (design notes,
+"Input range over mismatch with the degenerated sinks"). On that design (revision 1c53dc6, thd over
+30 samples at ss_cold, extracted core, run d-final-thd) the worst sample gives **10.47 mVpp**
+(sample 21) against 12.83 mVpp at the nominal point, and the input common mode spans -41 to +25 mV.
+The followers at L = 4 um and the two-finger reset switch came after that run, and review-thd was
+not run again on them.
+
 OTA headroom at the output peaks
 --------------------------------
 
@@ -726,6 +741,70 @@ cascode at 0 C and 1.62 or 1.8 V (71 to 78 mV, 5.0 to 5.3 U_T; 52 to 61 mV befor
 widened, see the design notes under "Output common mode over mismatch"). At 70 C the sink and its
 cascode on the side of the low peak together keep 9.8 to 11.5 U_T, against the 8 U_T that DR-5 asks
 for.
+
+Headroom of the 80 dB OTA and its followers
+-------------------------------------------
+
+Target review-headroom on revision 843d85f (core schematic), which also prints the tail source, the
+tail cascode and the followers, and repeats the run over 30 mismatch samples at ss_cold. The table
+gives the smallest margin (Vds minus Vdsat) over both devices and both output peaks.
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Margin, mV (headroom)
+     - tt
+     - ss_cold
+     - ff_hot
+     - Worst of the nine corners
+     - ss_cold, 30 samples
+   * - Sinks MS1, MS2
+     - 95
+     - 88
+     - 104
+     - 88 (ff_hot_rc_high)
+     - 80 to 99
+   * - NMOS cascodes MC1, MC2
+     - 51
+     - 46
+     - 56
+     - 40 (ff_hot_1v62)
+     - **1.7** to 84
+   * - PMOS loads ML1, ML2
+     - 124
+     - 113
+     - 135
+     - 112 (ss_cold_rc_low)
+     - 102 to 124
+   * - Tail source MT
+     - 218
+     - 193
+     - 250
+     - 193 (ss_cold)
+     - 185 to 199
+   * - Tail cascode MTC
+     - 354
+     - 92
+     - 623
+     - 92 (ss_cold)
+     - 42 to 131
+   * - Follower input devices MF
+     - 705
+     - 829
+     - 556
+     - 532 (ff_hot_1v62)
+     - 786 to 877
+   * - Follower current sources MS
+     - 436
+     - 147
+     - 743
+     - 147 (ss_cold)
+     - 93 to 188
+
+Every device keeps its saturation at every corner and in every sample. The NMOS cascode carries the
+mismatch spread of the output common mode and comes within 1.7 mV of the edge of saturation in the
+worst sample at the low peak, which is the sample that sets the worst input range above.
 
 RFI against carrier frequency
 -----------------------------
@@ -849,9 +928,12 @@ bench keeps its own.
 Open results
 ------------
 
-- rps_pump is missed at tt_hot (crossings-blocks): -30.6 mV against +-20 mV, with +19.4 mV at tt_cold;
-  three attempts are recorded in the design notes.
-- The run at ten times lower gmin (review-gmin) moves the high-pass corner by 1.40 % at ss_cold,
-  against the 1 % of DR-2, and the step from 1e-17 to 1e-18 moves it by 2.65 %.
-- Over 30 mismatch samples at ss_cold (review-thd), 16 samples put the input common mode more than
-  20 mV from VCM. The input_cm row is judged at the nominal point, so this is not a row verdict.
+- rps_pump is missed at tt_hot: -35.8 mV against +-20 mV with the gate precharge, and +18.7 mV at
+  tt_cold; the attempts are recorded in the design notes.
+- The run at ten times lower gmin (review-gmin) moves the high-pass corner by 1.60 % at ss_cold,
+  against the 1 % of DR-2.
+- The start-up row is missed at every corner, because vgrps settles in milliseconds (design notes,
+  "Start-up of the pseudo-resistor gate bias").
+- The n-wells on the strings' floating nodes are in no netlist, and their estimated leakage moves
+  the pump by over 100 mV with one of the kit's diode models (design notes, "Well junctions on the
+  string's floating nodes").
