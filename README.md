@@ -31,7 +31,7 @@ on.
 
 ![Layout of ishex_core](doc/ishex_core_layout.png)
 
-The core measures 40,700 um2. Its layout passes the kit's KLayout DRC deck and Magic's full rules
+The core measures 41,700 um2. Its layout passes the kit's KLayout DRC deck and Magic's full rules
 with no error, and LVS matches the schematic (`signoff run signoff/ishex_core.toml`).
 
 ## Results
