@@ -12,6 +12,12 @@ vcm elc 0 {vdd/2}
 vsp elp elc dc 0 ac 0.5
 vsn eln elc dc 0 ac -0.5
 
+* Newton starts near the common-mode level: from its own start it can miss the operating point of a
+* mismatch sample at ss_cold, where the pseudo-resistor nodes sit behind some 1e13 ohm, and ngspice's
+* transient fallback then leaves an unsettled state
+.nodeset v(xdut.xp)={0.3*vdd} v(xdut.xn)={0.3*vdd} v(xdut.op)={0.3*vdd} v(xdut.on)={0.3*vdd}
+.nodeset v(xdut.xframe.vgrps)={0.3*vdd} v(xdut.xframe.xrpsp.gb)={0.3*vdd} v(xdut.xframe.xrpsp.kb)={0.3*vdd} v(xdut.xframe.xrpsp.kc)={0.3*vdd} v(xdut.xframe.xrpsp.kd)={0.3*vdd} v(xdut.xframe.xrpsn.gb)={0.3*vdd} v(xdut.xframe.xrpsn.kb)={0.3*vdd} v(xdut.xframe.xrpsn.kc)={0.3*vdd} v(xdut.xframe.xrpsn.kd)={0.3*vdd}
+
 .control
 op
 ac lin 1 50 50

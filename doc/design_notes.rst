@@ -1043,3 +1043,14 @@ spare, short of the 10 % kept on the other binding rows. With the MIMs at 36 um 
 gives 54.4 deg at ff_hot and 56.9 deg for the fast-settle loop at ss_cold (run me-f-stab36s), but
 the larger plates overlap the supply rails in the core's layout (its extraction shorts on to vss), so
 the 31.6 um plates stay until the core is redrawn.
+
+Operating points of mismatch samples at ss_cold
+-----------------------------------------------
+
+With the precharge switches in the strings, 3 of the 30 cmrr samples at ss_cold found no operating
+point by gmin or source stepping, and ngspice's transient fallback left them in an unsettled state
+(vgrps at 0.32 V against 0.48 V, op at 1.29 V), which read as 18.8 to 29.8 dB of CMRR in the CI run
+of revision 843d85f. A nodeset of the inputs and outputs at 0.3 vdd moved the failures to four other
+samples. With the pseudo-resistor gates, their leak chains and vgrps set to the same start, all 90
+samples converge without the fallback and give 71.6 to 84.5 dB (run me-cmrr-all2). The nodeset is
+only Newton's start, and the samples that converged before give the same figures.
