@@ -1053,4 +1053,4 @@ point by gmin or source stepping, and ngspice's transient fallback left them in 
 of revision 843d85f. A nodeset of the inputs and outputs at 0.3 vdd moved the failures to four other
 samples. With the pseudo-resistor gates, their leak chains and vgrps set to the same start, all 90
 samples converge without the fallback and give 71.6 to 84.5 dB (run me-cmrr-all2). The nodeset is
-only Newton's start, and the samples that converged before give the same figures.
+only Newton's start, and the 87 samples that converged before give the same figures within 0.02 dB.
