@@ -1052,5 +1052,8 @@ point by gmin or source stepping, and ngspice's transient fallback left them in 
 (vgrps at 0.32 V against 0.48 V, op at 1.29 V), which read as 18.8 to 29.8 dB of CMRR in the CI run
 of revision 843d85f. A nodeset of the inputs and outputs at 0.3 vdd moved the failures to four other
 samples. With the pseudo-resistor gates, their leak chains and vgrps set to the same start, all 90
-samples converge without the fallback and give 71.6 to 84.5 dB (run me-cmrr-all2). The nodeset is
-only Newton's start, and the 87 samples that converged before give the same figures within 0.02 dB.
+samples of the extracted core converge without the fallback and give 71.6 to 84.5 dB (run
+me-cmrr-all2). On the core's schematic two samples at ss_cold still fell back, until the strings'
+inner nodes and the carrier-filter nodes got the same start (runs me-cmrr6 and me-cmrr7, no fallback
+in 90 samples on either view). The nodeset is only Newton's start, and the 87 samples that converged
+before give the same figures within 0.02 dB.
