@@ -149,8 +149,12 @@ junction areas and estimated wire loads. Extracted figures (ext) come from ``sig
 signoff/ishex.toml``, with the core (OTA and CMFB) from its Magic extraction (capacitance only) and
 the other cells from their schematics. Model figures (mod) come from the Verilog-A model, fitted at
 the same corner to block runs on the extracted core. A dash marks a figure that the run does not
-give. All three columns are runs of revision 0e0084d. The extracted and model columns come from
-``.ci/run`` on a clean clone, which ended SIGNOFF PASS for both configurations.
+give. The input noise includes the junction shot noise and the pseudo-resistors' channel noise that
+.noise leaves out, added by the noise bench from the operating point. Every column is a run of the
+circuit of revision 843d85f. The schematic column was run on that revision, its CMRR entry again
+with the cmrr bench of revision 1e1ceb4. The extracted and model columns come from ``.ci/run`` on a
+clean clone of revision e2df4df, which ended SIGNOFF OPEN for signoff/ishex.toml, open only on the
+start-up row. The start-up entries of 8 ms are the length of the run, a lower bound.
 
 .. table written by doc/tables.py
 
@@ -171,76 +175,76 @@ give. All three columns are runs of revision 0e0084d. The extracted and model co
      - ff_hot mod
    * - Midband gain at 1 kHz, dB (ac)
      - 39.4 to 40.6
-     - 39.67
-     - 39.67
-     - 39.68
-     - 39.68
-     - 39.67
-     - 39.68
-     - 39.67
-     - 39.66
-     - 39.67
+     - 39.87
+     - 39.87
+     - 39.87
+     - 39.87
+     - 39.86
+     - 39.87
+     - 39.88
+     - 39.87
+     - 39.88
    * - Input noise, 0.5 Hz to 5 kHz, uVrms (noise)
      - at most 5
-     - 4.26
-     - 4.29
-     - 4.35
-     - 3.94
-     - 3.99
-     - 3.96
-     - 4.69
-     - 4.72
-     - 5.06
+     - 3.56
+     - 3.59
+     - 3.62
+     - 3.19
+     - 3.23
+     - 3.25
+     - 4.32
+     - 4.37
+     - 4.40
    * - Input range at 1 % THD, 1 kHz, mVpp (thd)
      - at least 10
-     - 15.1
-     - 15.1
-     - 14.4
-     - 13.8
+     - 13.5
+     - 13.5
+     - 13.3
+     - 13.1
+     - 12.8
+     - 12.7
      - 13.6
-     - 13.4
-     - 15.8
-     - 15.9
-     - 14.9
+     - 13.8
+     - 13.7
    * - CMRR at 50 Hz, worst of 30 samples, dB (cmrr)
      - at least 50
-     - 80.9
-     - 73.6
+     - 75.8
+     - 73.4
      - -
-     - 86.2
-     - 76.2
+     - 81.3
+     - 75.9
      - -
-     - 78.4
-     - 72.6
+     - 75.1
+     - 71.6
      - -
    * - RFI shift, 80 mV at 100 MHz, mV (rfi)
      - at most 2
      - 0.593
-     - 0.766
-     - 0.846
-     - 0.525
-     - 0.636
-     - 0.758
-     - 0.500
-     - 0.675
-     - 0.804
+     - 0.761
+     - 0.851
+     - 0.526
+     - 0.641
+     - 0.762
+     - 0.489
+     - 0.680
+     - 0.811
    * - Pair part of the shift, worse entry, mV (rfi)
      - none
-     - -0.608
-     - 0.784
+     - -0.609
+     - -0.779
      - -
-     - -0.675
-     - 0.795
-     - -
-     - -0.501
      - 0.677
+     - 0.801
+     - -
+     - -0.491
+     - 0.682
      - -
    * - Electrode switch part, mV (rfi)
      - none
      - 0.017
-     - -0.018
+     - 0.018
      - -
-     - 0.151
+     - -0.151
      - -0.160
      - -
      - 0.003
@@ -249,9 +253,9 @@ give. All three columns are runs of revision 0e0084d. The extracted and model co
    * - Pseudo-resistor part, mV (rfi)
      - none
      - -0.0010
-     - 0.0010
+     - -0.0010
      - -
-     - -0.0007
+     - 0.0007
      - 0.0007
      - -
      - -0.0011
@@ -261,155 +265,155 @@ give. All three columns are runs of revision 0e0084d. The extracted and model co
      - at most 2
      - -
      - -
-     - 0.878
+     - 0.883
      - -
      - -
-     - 0.910
+     - 0.914
      - -
      - -
-     - 0.822
+     - 0.828
    * - Model against transistors, 20 mV at 100 MHz, % (model_check)
      - at most 30
-     - 16.4
-     - 14.8
+     - 16.2
+     - 12.8
      - -
-     - 19.3
-     - 18.0
+     - 21.1
+     - 15.9
      - -
-     - 13.0
-     - 13.8
+     - 15.0
+     - 14.9
      - -
    * - Dynamic range, dB (model, stretch)
      - at least 60
      - -
      - -
-     - 61.4
+     - 62.3
      - -
      - -
-     - 61.5
+     - 62.8
      - -
      - -
-     - 60.4
+     - 60.8
    * - Test-mode gain error, % (channel)
      - at most 2
+     - 0.002
+     - 0.001
+     - -
      - 0.001
      - 0.001
      - -
-     - 0.000
-     - 0.000
-     - -
-     - 0.088
-     - 0.100
+     - 0.008
+     - 0.009
      - -
    * - Power, uW (channel)
      - at most 90 at tt
-     - 78.3
-     - 78.3
+     - 78.4
+     - 78.4
      - -
-     - 68.8
-     - 68.7
+     - 68.9
+     - 68.9
      - -
-     - 88.2
-     - 88.3
+     - 88.7
+     - 88.7
      - -
    * - Gain through the sequencer, dB (channel)
      - 39.4 to 40.6
-     - 39.67
-     - 39.67
+     - 39.87
+     - 39.87
      - -
-     - 39.68
-     - 39.67
+     - 39.87
+     - 39.86
      - -
-     - 39.66
-     - 39.66
+     - 39.88
+     - 39.87
      - -
    * - Differential phase margin, deg (stab)
      - at least 45
-     - 80.5
-     - 80.0
+     - 71.1
+     - 70.5
      - -
-     - 83.8
-     - 83.3
+     - 59.9
+     - 58.5
      - -
-     - 78.8
-     - 78.2
+     - 74.6
+     - 74.1
      - -
    * - Common-mode phase margin, deg (stab)
      - at least 45
-     - 62.7
-     - 63.7
+     - 54.2
+     - 55.5
      - -
-     - 67.9
-     - 68.9
+     - 60.4
+     - 61.7
      - -
-     - 55.9
-     - 57.1
+     - 47.0
+     - 48.3
      - -
    * - Start-up to settled, ms (startup)
      - at most 1
-     - 0.695
-     - 0.695
+     - 8.000
+     - 8.000
      - -
-     - 0.032
-     - 0.031
+     - 8.000
+     - 8.000
      - -
-     - 0.695
-     - 0.695
+     - 8.000
+     - 8.000
      - -
    * - High-pass corner, Hz (ac)
      - at most 1 at tt (stretch)
-     - 0.163
-     - 0.165
-     - 0.161
-     - 0.0324
-     - 0.0287
-     - 0.028
-     - 0.542
-     - 0.587
-     - 0.573
+     - 0.174
+     - 0.175
+     - 0.173
+     - 0.0439
+     - 0.0378
+     - 0.0373
+     - 0.429
+     - 0.471
+     - 0.465
    * - Low-pass corner, kHz (ac)
      - none
-     - 82.1
-     - 77.3
-     - 77.3
-     - 78.2
-     - 73.6
-     - 73.7
-     - 85.3
-     - 80.0
-     - 80.2
+     - 58.8
+     - 55.4
+     - 55.5
+     - 56.0
+     - 52.9
+     - 52.9
+     - 61.0
+     - 57.3
+     - 57.4
    * - OTA input common mode against VCM, mV (ac)
      - within 20
-     - 2.8
-     - 3.2
+     - 6.2
+     - 6.5
      - -
-     - -13.2
-     - -17.1
+     - -2.8
+     - -7.9
      - -
-     - 3.7
-     - 4.8
+     - 3.5
+     - 6.5
      - -
    * - Output common-mode peak at 10 and 14 mVpp, mV (thd)
      - at most 20
-     - 0.2
-     - 0.2
+     - 5.1
+     - 5.3
      - -
-     - 1.1
-     - 1.2
+     - 1.9
+     - 2.0
      - -
-     - 5.7
-     - 5.0
+     - 0.7
+     - 2.9
      - -
    * - Pseudo-resistor pump at 0.50 +- 0.25 V, mV (rps)
      - within 20
-     - 13.2
-     - 13.2
+     - 12.3
+     - 12.3
      - -
-     - -14.6
-     - -14.6
+     - -15.2
+     - -15.2
      - -
-     - -11.6
-     - -11.6
+     - -12.9
+     - -12.9
      - -
 
 .. end of the written table
@@ -421,7 +425,7 @@ pseudo-resistor's steady-state part.
 Typical curves
 --------------
 
-The curves below come from the ``.ci/run`` run of revision 0e0084d (``signoff run
+The curves below come from the ``.ci/run`` run of revision e2df4df (``signoff run
 signoff/ishex.toml``) at tt, on the extracted core with the other cells from their schematics. Each plot names its run and netlist
 at its foot, and ``python3 doc/plots.py`` draws them again from the output folders of any run (the
 ``docs`` extra of the Python package holds matplotlib).
@@ -600,8 +604,8 @@ columns above.
 
 The model_check bench runs the model and the transistors at the same corner under a 20 mV, 100 MHz
 carrier through 50 ohm on inp, and prints the magnitude of their difference over the transistor
-figure. In the ``.ci/run`` run of revision 0e0084d it gives 14.8, 18.0 and 13.8 % at tt, ss_cold
-and ff_hot (16.4, 19.3 and 13.0 % on the schematic), the model being the higher at every corner.
+figure. In the ``.ci/run`` run of revision e2df4df it gives 12.8, 15.9 and 14.9 % at tt, ss_cold
+and ff_hot (16.2, 21.1 and 15.0 % on the schematic of revision 843d85f).
 The transistor run starts from the operating point found at the rfi bench's tolerances and runs its
 transient at reltol 1e-6 and vntol 1e-4, where its figure is converged to 0.9 % (``make
 review-model-convergence``).
@@ -615,7 +619,7 @@ that no decode glitch can close S_fs for a moment between the test steps. flow/r
 through the kit's stock OpenROAD flow (sky130hd) to a routed block, timed at the kit's slow (ss,
 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5 % derate on the 10 us clock.
 
-.. list-table:: Stock flow and gate-level benches (``.ci/run``, revision 0e0084d)
+.. list-table:: Stock flow and gate-level benches (``.ci/run``, revision e2df4df)
    :header-rows: 1
 
    * - Figure (flow bench)

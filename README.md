@@ -42,34 +42,41 @@ flow, with junction areas and estimated wire loads. Extracted figures (ext) come
 `signoff run signoff/ishex.toml` as `.ci/run` runs it, with the core from its Magic extraction
 (capacitance only) and the other cells from their schematics. Model figures (mod) come from the
 Verilog-A model, whose parameters the model bench fits to block runs on the extracted core at the
-same corner. CMRR is the worst of 30 mismatch samples at each corner. All three columns are runs of revision 0e0084d. The extracted and model columns come from `.ci/run` on a clean clone, which ended SIGNOFF PASS for both configurations.
+same corner. CMRR is the worst of 30 mismatch samples at each corner. The input noise includes the
+junction shot noise and the pseudo-resistors' channel noise that .noise leaves out, which the noise
+bench adds from the operating point. Every column is a run of the circuit of revision 843d85f. The
+schematic column was run on that revision, its CMRR entry again with the cmrr bench of revision
+1e1ceb4. The extracted and model columns come from `.ci/run` on a clean clone of revision e2df4df,
+which ended SIGNOFF PASS for signoff/ishex_core.toml and SIGNOFF OPEN for signoff/ishex.toml, open
+only on the start-up row. The start-up entries of 8 ms are the length of the run, a lower bound,
+because vgrps is not within 10 mV of its operating point by its end.
 
 <!-- table written by doc/tables.py -->
 
 | Figure (bench) | Limit | tt sch | tt ext | tt mod | ss_cold sch | ss_cold ext | ss_cold mod | ff_hot sch | ff_hot ext | ff_hot mod |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Midband gain at 1 kHz, dB (ac) | 39.4 to 40.6 | 39.67 | 39.67 | 39.68 | 39.68 | 39.67 | 39.68 | 39.67 | 39.66 | 39.67 |
-| Input noise, 0.5 Hz to 5 kHz, uVrms (noise) | at most 5 | 4.26 | 4.29 | 4.35 | 3.94 | 3.99 | 3.96 | 4.69 | 4.72 | 5.06 |
-| Input range at 1 % THD, 1 kHz, mVpp (thd) | at least 10 | 15.1 | 15.1 | 14.4 | 13.8 | 13.6 | 13.4 | 15.8 | 15.9 | 14.9 |
-| CMRR at 50 Hz, worst of 30 samples, dB (cmrr) | at least 50 | 80.9 | 73.6 | - | 86.2 | 76.2 | - | 78.4 | 72.6 | - |
-| RFI shift, 80 mV at 100 MHz, mV (rfi) | at most 2 | 0.593 | 0.766 | 0.846 | 0.525 | 0.636 | 0.758 | 0.500 | 0.675 | 0.804 |
-| Pair part of the shift, worse entry, mV (rfi) | none | -0.608 | 0.784 | - | -0.675 | 0.795 | - | -0.501 | 0.677 | - |
-| Electrode switch part, mV (rfi) | none | 0.017 | -0.018 | - | 0.151 | -0.160 | - | 0.003 | -0.003 | - |
-| Pseudo-resistor part, mV (rfi) | none | -0.0010 | 0.0010 | - | -0.0007 | 0.0007 | - | -0.0011 | 0.0011 | - |
-| Largest RFI shift, 10 MHz to 1 GHz, mV (model) | at most 2 | - | - | 0.878 | - | - | 0.910 | - | - | 0.822 |
-| Model against transistors, 20 mV at 100 MHz, % (model_check) | at most 30 | 16.4 | 14.8 | - | 19.3 | 18.0 | - | 13.0 | 13.8 | - |
-| Dynamic range, dB (model, stretch) | at least 60 | - | - | 61.4 | - | - | 61.5 | - | - | 60.4 |
-| Test-mode gain error, % (channel) | at most 2 | 0.001 | 0.001 | - | 0.000 | 0.000 | - | 0.088 | 0.100 | - |
-| Power, uW (channel) | at most 90 at tt | 78.3 | 78.3 | - | 68.8 | 68.7 | - | 88.2 | 88.3 | - |
-| Gain through the sequencer, dB (channel) | 39.4 to 40.6 | 39.67 | 39.67 | - | 39.68 | 39.67 | - | 39.66 | 39.66 | - |
-| Differential phase margin, deg (stab) | at least 45 | 80.5 | 80.0 | - | 83.8 | 83.3 | - | 78.8 | 78.2 | - |
-| Common-mode phase margin, deg (stab) | at least 45 | 62.7 | 63.7 | - | 67.9 | 68.9 | - | 55.9 | 57.1 | - |
-| Start-up to settled, ms (startup) | at most 1 | 0.695 | 0.695 | - | 0.032 | 0.031 | - | 0.695 | 0.695 | - |
-| High-pass corner, Hz (ac) | at most 1 at tt (stretch) | 0.163 | 0.165 | 0.161 | 0.0324 | 0.0287 | 0.028 | 0.542 | 0.587 | 0.573 |
-| Low-pass corner, kHz (ac) | none | 82.1 | 77.3 | 77.3 | 78.2 | 73.6 | 73.7 | 85.3 | 80.0 | 80.2 |
-| OTA input common mode against VCM, mV (ac) | within 20 | 2.8 | 3.2 | - | -13.2 | -17.1 | - | 3.7 | 4.8 | - |
-| Output common-mode peak at 10 and 14 mVpp, mV (thd) | at most 20 | 0.2 | 0.2 | - | 1.1 | 1.2 | - | 5.7 | 5.0 | - |
-| Pseudo-resistor pump at 0.50 +- 0.25 V, mV (rps) | within 20 | 13.2 | 13.2 | - | -14.6 | -14.6 | - | -11.6 | -11.6 | - |
+| Midband gain at 1 kHz, dB (ac) | 39.4 to 40.6 | 39.87 | 39.87 | 39.87 | 39.87 | 39.86 | 39.87 | 39.88 | 39.87 | 39.88 |
+| Input noise, 0.5 Hz to 5 kHz, uVrms (noise) | at most 5 | 3.56 | 3.59 | 3.62 | 3.19 | 3.23 | 3.25 | 4.32 | 4.37 | 4.40 |
+| Input range at 1 % THD, 1 kHz, mVpp (thd) | at least 10 | 13.5 | 13.5 | 13.3 | 13.1 | 12.8 | 12.7 | 13.6 | 13.8 | 13.7 |
+| CMRR at 50 Hz, worst of 30 samples, dB (cmrr) | at least 50 | 75.8 | 73.4 | - | 81.3 | 75.9 | - | 75.1 | 71.6 | - |
+| RFI shift, 80 mV at 100 MHz, mV (rfi) | at most 2 | 0.593 | 0.761 | 0.851 | 0.526 | 0.641 | 0.762 | 0.489 | 0.680 | 0.811 |
+| Pair part of the shift, worse entry, mV (rfi) | none | -0.609 | -0.779 | - | 0.677 | 0.801 | - | -0.491 | 0.682 | - |
+| Electrode switch part, mV (rfi) | none | 0.017 | 0.018 | - | -0.151 | -0.160 | - | 0.003 | -0.003 | - |
+| Pseudo-resistor part, mV (rfi) | none | -0.0010 | -0.0010 | - | 0.0007 | 0.0007 | - | -0.0011 | 0.0011 | - |
+| Largest RFI shift, 10 MHz to 1 GHz, mV (model) | at most 2 | - | - | 0.883 | - | - | 0.914 | - | - | 0.828 |
+| Model against transistors, 20 mV at 100 MHz, % (model_check) | at most 30 | 16.2 | 12.8 | - | 21.1 | 15.9 | - | 15.0 | 14.9 | - |
+| Dynamic range, dB (model, stretch) | at least 60 | - | - | 62.3 | - | - | 62.8 | - | - | 60.8 |
+| Test-mode gain error, % (channel) | at most 2 | 0.002 | 0.001 | - | 0.001 | 0.001 | - | 0.008 | 0.009 | - |
+| Power, uW (channel) | at most 90 at tt | 78.4 | 78.4 | - | 68.9 | 68.9 | - | 88.7 | 88.7 | - |
+| Gain through the sequencer, dB (channel) | 39.4 to 40.6 | 39.87 | 39.87 | - | 39.87 | 39.86 | - | 39.88 | 39.87 | - |
+| Differential phase margin, deg (stab) | at least 45 | 71.1 | 70.5 | - | 59.9 | 58.5 | - | 74.6 | 74.1 | - |
+| Common-mode phase margin, deg (stab) | at least 45 | 54.2 | 55.5 | - | 60.4 | 61.7 | - | 47.0 | 48.3 | - |
+| Start-up to settled, ms (startup) | at most 1 | 8.000 | 8.000 | - | 8.000 | 8.000 | - | 8.000 | 8.000 | - |
+| High-pass corner, Hz (ac) | at most 1 at tt (stretch) | 0.174 | 0.175 | 0.173 | 0.0439 | 0.0378 | 0.0373 | 0.429 | 0.471 | 0.465 |
+| Low-pass corner, kHz (ac) | none | 58.8 | 55.4 | 55.5 | 56.0 | 52.9 | 52.9 | 61.0 | 57.3 | 57.4 |
+| OTA input common mode against VCM, mV (ac) | within 20 | 6.2 | 6.5 | - | -2.8 | -7.9 | - | 3.5 | 6.5 | - |
+| Output common-mode peak at 10 and 14 mVpp, mV (thd) | at most 20 | 5.1 | 5.3 | - | 1.9 | 2.0 | - | 0.7 | 2.9 | - |
+| Pseudo-resistor pump at 0.50 +- 0.25 V, mV (rps) | within 20 | 12.3 | 12.3 | - | -15.2 | -15.2 | - | -12.9 | -12.9 | - |
 
 <!-- end of the written table -->
 
@@ -147,8 +154,9 @@ The project needs the `signoff` command (the machine's sign-off tool), ngspice w
 Icarus, OpenVAF, xschem, Magic, KLayout, Yosys and OpenROAD with the OpenROAD flow scripts under
 `$FLOW_HOME`, and the sky130A kit under `$PDK_ROOT`. Only a `signoff run` whose
 last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fails is on the
-pending list. The last CI run (revision 0e0084d) ended SIGNOFF PASS for signoff/ishex_core.toml and
-signoff/ishex.toml, in 23.4 minutes on 8 cores.
+pending list. The last CI run (revision e2df4df) ended SIGNOFF PASS for signoff/ishex_core.toml and
+SIGNOFF OPEN for signoff/ishex.toml, whose only failed row (startup) is on the pending list, in
+30.0 minutes on 8 cores.
 
 Run the main job, the whole channel with its sequencer at the typical corner:
 
