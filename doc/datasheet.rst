@@ -42,7 +42,7 @@ Pins
      - 1.62 to 1.98 V
    * - inp, inn
      - analog in
-     - electrodes, dc within 0.3 V of vref_e
+     - electrodes, dc within 0.3 V of vref_e at the entry to normal operation
    * - vref_e
      - analog in
      - body reference, held on Cin in the test states
@@ -102,7 +102,7 @@ Operating conditions
      - 100
      -
      - kHz
-   * - Electrode dc against vref_e
+   * - Electrode dc against vref_e, at the entry to normal operation
      - -0.3
      -
      - 0.3
@@ -113,8 +113,14 @@ Operating conditions
      -
      - pF
 
-The testbenches drive each electrode through 50 ohm, vref_e and vtest through 1 kohm, and hold
-vref_e and the electrodes' dc at vdd/2. The characteristics below are given at three corners:
+After entry, a fall of the electrodes' common-mode dc carries the OTA inputs down with it, and the
+pseudo-resistors bring them back only slowly. A fall across the whole range, from vref_e + 0.3 V to
+vref_e - 0.3 V, therefore leaves the midband gain below the specification's limit at the fast
+corners at 70 C. A new entry through reset restores it.
+
+The testbenches drive each electrode through 50 ohm, vref_e and vtest through 1 kohm, feed iref
+from 1 uA with 10 Mohm from vdd, and hold vref_e and the electrodes' dc at vdd/2. The
+characteristics below are given at three corners:
 
 .. list-table::
    :header-rows: 1

@@ -5,8 +5,8 @@ The plan of the channel was reviewed before design work by reading and hand calc
 second reading of the plan and the specification added four cases (R2-1 to R2-4). A review of the
 first whole channel, run at tt, added five more (R3-1 to R3-5). A review of the signed-off channel
 at tt, ss_cold and ff_hot, with small decks of single devices, added six (R4-1 to R4-6), and the
-work on them a seventh (R4-7). Each row gives the failing case, its severity, the fix, and the run
-that covers it.
+work on them a seventh (R4-7). Runs with the electrodes' dc falling after entry added an eighth
+(R4-8). Each row gives the failing case, its severity, the fix, and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -249,3 +249,9 @@ that covers it.
        fix can be chosen.
      - The estimates are in the design notes and the verification document; the item is on the
        pending list.
+   * - R4-8
+     - An electrode fall from +0.3 to -0.3 V against vref_e after entry leaves the gain below its
+       limit at ff, 70 C.
+     - limits use
+     - Range stated at entry; reset restores the gain.
+     - None; benches hold the electrode dc fixed.

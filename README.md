@@ -42,14 +42,15 @@ flow, with junction areas and estimated wire loads. Extracted figures (ext) come
 `signoff run signoff/ishex.toml` as `.ci/run` runs it, with the core from its Magic extraction
 (capacitance only) and the other cells from their schematics. Model figures (mod) come from the
 Verilog-A model, whose parameters the model bench fits to block runs on the extracted core at the
-same corner. CMRR is the worst of 30 mismatch samples at each corner. The input noise includes the
-junction shot noise and the pseudo-resistors' channel noise that .noise leaves out, which the noise
-bench adds from the operating point. Every column is a run of the circuit of revision 843d85f. The
-schematic column was run on that revision, its CMRR entry again with the cmrr bench of revision
-1e1ceb4. The extracted and model columns come from `.ci/run` on a clean clone of revision e2df4df,
-which ended SIGNOFF PASS for signoff/ishex_core.toml and SIGNOFF OPEN for signoff/ishex.toml, open
-only on the start-up row. The start-up entries of 8 ms are the length of the run, a lower bound,
-because vgrps is not within 10 mV of its operating point by its end.
+same corner. The testbenches feed iref from 1 uA with 10 Mohm from vdd. CMRR is the worst of 30
+mismatch samples at each corner. The input noise includes the junction shot noise and the
+pseudo-resistors' channel noise that .noise leaves out, which the noise bench adds from the
+operating point. Every column is a run of the circuit of revision 843d85f. The schematic column was
+run on that revision, its CMRR entry again with the cmrr bench of revision 1e1ceb4. The extracted
+and model columns come from `.ci/run` on a clean clone of revision e2df4df, which ended SIGNOFF PASS
+for signoff/ishex_core.toml and SIGNOFF OPEN for signoff/ishex.toml, open only on the start-up row.
+The start-up entries of 8 ms are the length of the run, a lower bound, because vgrps is not within
+10 mV of its operating point by its end.
 
 <!-- table written by doc/tables.py -->
 
@@ -139,7 +140,7 @@ is the channel's datasheet.
 | Pin | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, 0 to 70 C |
-| inp, inn | analog in | electrodes, dc within 0.3 V of vref_e |
+| inp, inn | analog in | electrodes, dc within 0.3 V of vref_e at the entry to normal operation |
 | vref_e | analog in | body reference, held on Cin in the test states |
 | iref | analog in | 1 uA reference current into the bias block |
 | vtest | analog in | 100 mV test level from the tester |
