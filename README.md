@@ -155,9 +155,9 @@ The project needs the `signoff` command (the machine's sign-off tool), ngspice w
 Icarus, OpenVAF, xschem, Magic, KLayout, Yosys and OpenROAD with the OpenROAD flow scripts under
 `$FLOW_HOME`, and the sky130A kit under `$PDK_ROOT`. Only a `signoff run` whose
 last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fails is on the
-pending list. The last CI run (revision e2df4df) ended SIGNOFF PASS for signoff/ishex_core.toml and
+pending list. The CI run of revision 7befc0f ended SIGNOFF PASS for signoff/ishex_core.toml and
 SIGNOFF OPEN for signoff/ishex.toml, whose only failed row (startup) is on the pending list, in
-30.0 minutes on 8 cores.
+51 minutes on 8 cores.
 
 Run the main job, the whole channel with its sequencer at the typical corner:
 
